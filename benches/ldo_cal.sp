@@ -1,0 +1,61 @@
+whole regulator: enable, calibration, release and regulation
+.param iload=5m esr=20m
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/cal_logic.spice
+
+* supply ramp, then enable and a running clock
+vin vin 0 PWL(0 0 10u {vdd})
+vref ref_source 0 0.5
+rref ref_source ref 10k
+ven en_source 0 PWL(0 0 15u 0 15.01u {vdd})
+ren en_source en 1k
+vclk clk_source 0 PULSE(0 {vdd} 0 10n 10n 240n 500n)
+rclk clk_source clk 1k
+
+xldo vin 0 ref vout vout en clk cal_d start_d cmp_clk_d t0_d t1_d t2_d t3_d t4_d
++ en_b clk_b bias_ok cmp ldo_analog
+xlogic vin 0 clk_b en_b bias_ok cmp cal_d start_d cmp_clk_d t0_d t1_d t2_d t3_d t4_d ready cal_logic
+
+* load and external capacitor
+rload vout 0 {0.85/iload}
+resr vout cap_top {esr}
+lesl cap_top cap_mid 1n
+cload cap_mid 0 1u
+
+.control
+set num_threads=1
+save v(vout) v(en) i(vin) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
+tran 10n 150u 0 20n
+
+meas tran vout_final avg v(vout) from=140u to=150u
+let vout_error = abs(vout_final - 0.85) * 1000
+echo "vout_error_mv = $&vout_error"
+
+* input current less the load, after the bleeder is off
+meas tran iin_final avg i(vin) from=140u to=150u
+let iq = (-iin_final - vout_final / (0.85 / iload)) * 1e6
+echo "iq_ua = $&iq"
+
+meas tran inrush_neg min i(vin) from=15u to=140u
+let inrush_peak = -inrush_neg * 1000
+echo "inrush_ma = $&inrush_peak"
+
+meas tran code_b0 avg v(t0_d) from=145u to=150u
+meas tran code_b1 avg v(t1_d) from=145u to=150u
+meas tran code_b2 avg v(t2_d) from=145u to=150u
+meas tran code_b3 avg v(t3_d) from=145u to=150u
+meas tran code_b4 avg v(t4_d) from=145u to=150u
+meas tran vin_final avg v(vin) from=145u to=150u
+let half = vin_final / 2
+let code = (code_b0 > half) + 2 * (code_b1 > half) + 4 * (code_b2 > half) + 8 * (code_b3 > half) + 16 * (code_b4 > half)
+echo "trim_code = $&code"
+
+meas tran ready_time when v(ready)=0.5 rise=1
+let ready_us = ready_time * 1e6
+echo "ready_us = $&ready_us"
+
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt v(vout) v(en)
+.endc
+.end

@@ -1,0 +1,52 @@
+.subckt ldo_analog vin vss ref vout sense en clk cal_d start_d cmp_clk_d t0_d t1_d t2_d t3_d t4_d
++ en_b clk_b bias_ok cmp
+
+* digital inputs
+xbuf_en en_b en vin vss sg13g2_buf_1
+xbuf_clk clk_b clk vin vss sg13g2_buf_1
+xbuf_cal cal cal_d vin vss sg13g2_buf_1
+xbuf_start start start_d vin vss sg13g2_buf_1
+xbuf_cmpclk cmp_clk cmp_clk_d vin vss sg13g2_buf_1
+xbuf_t0 t0 t0_d vin vss sg13g2_buf_1
+xbuf_t1 t1 t1_d vin vss sg13g2_buf_1
+xbuf_t2 t2 t2_d vin vss sg13g2_buf_1
+xbuf_t3 t3 t3_d vin vss sg13g2_buf_1
+xbuf_t4 t4 t4_d vin vss sg13g2_buf_1
+
+* bias and input selection
+xbias vin vss en_b ref pb nb bias_ok bias
+xsel vin vss cal ref tap fb fb_select
+
+* error amplifier
+xcore vin vss pb ref fb out1 mir tail well_ref well_fb ea_core
+xdac vin vss nb t0 t1 t2 t3 t4 mir out1 trim_dac
+xcmp vin vss cmp_clk out1 mir cmp comparator
+xstage2 vin vss pb out1 out2 ea_stage2
+xbuffer vin vss pb out2 gate cal gate_buffer
+xlimit vin vss nb gate out1 current_limit
+
+* output
+xpass vin gate vout pass_device
+* the divider senses at its own pin, so the load point closes the loop
+xdiv sense tap vss divider
+xbleed vout vss start bleeder
+
+* well parasitics the mos model lacks
+* emitter area equals the p+ source area of one m1, about 20 um2
+xpnp_ref vss well_ref tail pnpMPA a=20.5p p=120u
+xpnp_fb vss well_fb tail pnpMPA a=20.5p p=120u
+* the kit's deep n-well to substrate junction stands for each 40 um by 30 um well
+xwell_ref well_ref vss ddnwpsub w=30u l=40u
+xwell_fb well_fb vss ddnwpsub w=30u l=40u
+
+* estimated wire loads
+xw_out1 out1 vss cparasitic c=15f
+xw_mir mir vss cparasitic c=15f
+xw_out2 out2 vss cparasitic c=10f
+xw_gate gate vss cparasitic c=100f
+xw_well_ref well_ref vss cparasitic c=10f
+xw_well_fb well_fb vss cparasitic c=10f
+xw_tail tail vss cparasitic c=10f
+xw_fb fb vss cparasitic c=10f
+xw_vout vout vss cparasitic c=200f
+.ends ldo_analog
