@@ -2,12 +2,13 @@ whole regulator: enable, calibration, release and regulation
 .param iload=5m esr=20m
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/cal_logic.spice
+.model cal_logic_fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm_cosim.vvp"] delay=1n
 
 * supply ramp, then enable and a running clock
-vin vin 0 PWL(0 0 10u {vdd})
+vin vin 0 PWL(0 0 5u {vdd})
 vref ref_source 0 0.5
 rref ref_source ref 10k
-ven en_source 0 PWL(0 0 15u 0 15.01u {vdd})
+ven en_source 0 PWL(0 0 8u 0 8.01u {vdd})
 ren en_source en 1k
 vclk clk_source 0 PULSE(0 {vdd} 0 10n 10n 240n 500n)
 rclk clk_source clk 1k
@@ -17,37 +18,43 @@ xldo vin 0 ref vout vout en clk cal_d start_d cmp_clk_d t0_d t1_d t2_d t3_d t4_d
 xlogic vin 0 clk_b en_b bias_ok cmp cal_d start_d cmp_clk_d t0_d t1_d t2_d t3_d t4_d ready cal_logic
 
 * load and external capacitor
-rload vout 0 {0.85/iload}
+vload_sense vout load 0
+rload load 0 {0.85/iload}
 resr vout cap_top {esr}
 lesl cap_top cap_mid 1n
 cload cap_mid 0 1u
 
 .control
 set num_threads=1
-save v(vout) v(en) i(vin) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
-tran 10n 150u 0 20n
 
-meas tran vout_final avg v(vout) from=140u to=150u
+* the whole-circuit transient runs at a relative tolerance of 1e-3, which keeps it near three minutes
+option reltol=1e-3
+
+save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
+tran 10n 140u 0 100n
+
+meas tran vout_final avg v(vout) from=130u to=140u
 let vout_error = abs(vout_final - 0.85) * 1000
 echo "vout_error_mv = $&vout_error"
 
 * input current less the load, after the bleeder is off
-meas tran iin_final avg i(vin) from=140u to=150u
-let iq = (-iin_final - vout_final / (0.85 / iload)) * 1e6
+meas tran iin_final avg i(vin) from=130u to=140u
+meas tran iload_final avg i(vload_sense) from=130u to=140u
+let iq = (-iin_final - iload_final) * 1e6
 echo "iq_ua = $&iq"
 
-meas tran inrush_neg min i(vin) from=15u to=140u
+meas tran inrush_neg min i(vin) from=8u to=130u
 let inrush_peak = -inrush_neg * 1000
 echo "inrush_ma = $&inrush_peak"
 
-meas tran code_b0 avg v(t0_d) from=145u to=150u
-meas tran code_b1 avg v(t1_d) from=145u to=150u
-meas tran code_b2 avg v(t2_d) from=145u to=150u
-meas tran code_b3 avg v(t3_d) from=145u to=150u
-meas tran code_b4 avg v(t4_d) from=145u to=150u
-meas tran vin_final avg v(vin) from=145u to=150u
+meas tran code_b0 avg v(t0_d) from=135u to=140u
+meas tran code_b1 avg v(t1_d) from=135u to=140u
+meas tran code_b2 avg v(t2_d) from=135u to=140u
+meas tran code_b3 avg v(t3_d) from=135u to=140u
+meas tran code_b4 avg v(t4_d) from=135u to=140u
+meas tran vin_final avg v(vin) from=135u to=140u
 let half = vin_final / 2
-let code = (code_b0 > half) + 2 * (code_b1 > half) + 4 * (code_b2 > half) + 8 * (code_b3 > half) + 16 * (code_b4 > half)
+let code = (code_b0 gt half) + 2 * (code_b1 gt half) + 4 * (code_b2 gt half) + 8 * (code_b3 gt half) + 16 * (code_b4 gt half)
 echo "trim_code = $&code"
 
 meas tran ready_time when v(ready)=0.5 rise=1

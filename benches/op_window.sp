@@ -12,11 +12,11 @@ ven_copy en_copy 0 {vdd}
 xbias_copy vin 0 en_copy ref pb_copy nb_copy ok_copy bias
 vcal_copy cal_copy 0 0
 vfloor in_floor 0 0.1
-xbuffer_floor vin 0 pb_copy in_floor gate_floor cal_copy gate_buffer
+xbuffer_floor vin 0 pb_copy nb_copy in_floor gate_floor cal_copy gate_buffer
 xpass_floor vin gate_floor drain_floor pass_device
 vdrain_floor drain_floor 0 {vdd-0.28}
 vceiling in_ceiling 0 {vdd-0.2}
-xbuffer_ceiling vin 0 pb_copy in_ceiling gate_ceiling cal_copy gate_buffer
+xbuffer_ceiling vin 0 pb_copy nb_copy in_ceiling gate_ceiling cal_copy gate_buffer
 xpass_ceiling vin gate_ceiling drain_ceiling pass_device
 vdrain_ceiling drain_ceiling 0 0.85
 

@@ -1,14 +1,16 @@
-.subckt current_limit vin vss nb gate out1
+.subckt current_limit vin vss nb gate clamp
 
-* replica of the pass device, 1:3000
-xrep sense gate vin vin sg13_lv_pmos w=2u l=0.25u
+* replica of the pass device, 1:300
+xrep sense gate vin vin sg13_lv_pmos w=20u l=0.25u ng=2
 
-* two bias units, 10 uA, set the limit near 30 mA
-xref sense nb vss vss sg13_lv_nmos w=2u l=2u ng=2
+* twenty bias units, 100 uA, set the limit near 30 mA
+xref sense nb vss vss sg13_lv_nmos w=20u l=2u ng=10
 
 * excess replica current
-xdio sense sense vss vss sg13_lv_nmos w=2u l=1u
+xdio sense sense vss vss sg13_lv_nmos w=4u l=1u
 
-* three times the excess is taken from out1
-xout out1 sense vss vss sg13_lv_nmos w=6u l=1u ng=3
+* excess turned up towards vin, twice over
+xsink turn sense vss vss sg13_lv_nmos w=8u l=1u ng=2
+xturn turn turn vin vin sg13_lv_pmos w=4u l=1u
+xout clamp turn vin vin sg13_lv_pmos w=4u l=1u
 .ends current_limit

@@ -1,4 +1,4 @@
-.subckt gate_buffer vin vss pb in gate cal
+.subckt gate_buffer vin vss pb nb in gate cal
 
 * cal complement
 xinvn calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -12,7 +12,11 @@ xsrc gate pb vin vin sg13_lv_pmos w=24u l=2u ng=12
 xfol drain in gate gate sg13_lv_pmos w=100u l=1u ng=10
 
 * drain switch opens during calibration
-xsw drain calb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xsw drain calb limited vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* pull-down limit, 24 bias units for 120 uA
+* the limit leaves the gate a high-impedance node when the current limit clamps it, so the clamp wins over the follower
+xlim limited nb vss vss sg13_lv_nmos w=24u l=2u ng=12
 
 * pass gate to vin during calibration, so the pass device stays off
 xoff gate calb vin vin sg13_lv_pmos w=10u l=0.13u ng=2

@@ -22,8 +22,8 @@ xcore vin vss pb ref fb out1 mir tail well_ref well_fb ea_core
 xdac vin vss nb t0 t1 t2 t3 t4 mir out1 trim_dac
 xcmp vin vss cmp_clk out1 mir cmp comparator
 xstage2 vin vss pb out1 out2 ea_stage2
-xbuffer vin vss pb out2 gate cal gate_buffer
-xlimit vin vss nb gate out1 current_limit
+xbuffer vin vss pb nb out2 gate cal gate_buffer
+xlimit vin vss nb gate gate current_limit
 
 * output
 xpass vin gate vout pass_device
