@@ -23,7 +23,7 @@ vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*floor(code/16)}
 xdac vin 0 nb t0 t1 t2 t3 t4 mir out1 trim_dac
 xcmp vin 0 0 out1 mir cmp comparator
-xstage2 vin 0 pb out1 out2 ea_stage2
+xstage2 vin 0 pb out1 out2 0 ea_stage2
 xbuffer vin 0 pb nb out2 gate 0 gate_buffer
 xpass vin gate vout pass_device
 vhold vout 0 {vhold}

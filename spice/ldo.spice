@@ -21,7 +21,7 @@ xsel vin vss cal ref tap fb fb_select
 xcore vin vss pb ref fb out1 mir tail well_ref well_fb ea_core
 xdac vin vss nb t0 t1 t2 t3 t4 mir out1 trim_dac
 xcmp vin vss cmp_clk out1 mir cmp comparator
-xstage2 vin vss pb out1 out2 ea_stage2
+xstage2 vin vss pb out1 out2 cal ea_stage2
 xbuffer vin vss pb nb out2 gate cal gate_buffer
 xlimit vin vss nb gate gate current_limit
 
@@ -32,12 +32,11 @@ xdiv sense tap vss divider
 xbleed vout vss start bleeder
 
 * well parasitics the mos model lacks
-* emitter area equals the p+ source area of one m1, about 20 um2
-xpnp_ref vss well_ref tail pnpMPA a=20.5p p=120u
-xpnp_fb vss well_fb tail pnpMPA a=20.5p p=120u
-* the kit's deep n-well to substrate junction stands for each 40 um by 30 um well
-xwell_ref well_ref vss ddnwpsub w=30u l=40u
-xwell_fb well_fb vss ddnwpsub w=30u l=40u
+* one kit vertical pnp per driven well, emitter on the tail, base on the well, collector on the substrate.
+* the emitter area is the p+ source area of one m1 (about 20 um2), and the collector area is the whole
+* 40 um by 30 um well, so the pnp's base-collector junction also stands for the well-to-substrate diode.
+xpnp_ref vss well_ref tail pnpMPA a=20.5p p=120u ac=1200p pc=140u
+xpnp_fb vss well_fb tail pnpMPA a=20.5p p=120u ac=1200p pc=140u
 
 * estimated wire loads
 xw_out1 out1 vss cparasitic c=15f
