@@ -126,3 +126,41 @@ Comparison operators in the control language
 Deck parameters are not vectors
    ``.param`` values cannot be read in ``.control``. The load current is read
    from a 0 V source in series with the load, and the supply from v(vin).
+
+Input selection and comparator
+------------------------------
+
+Reference switch too resistive at ss_cold
+   At 0.5 V and cold the PMOS of the transmission gate is nearly off, and the
+   first cut had 961 Ohm. A 12 um by 0.13 um NMOS with a 6 um PMOS gives
+   873 Ohm. The shortest length gives the least leakage for its conductance
+   in this kit.
+
+Open divider switch leaks at ff_hot
+   During calibration, with the tap at 0 V, the open switch draws 32 nA at
+   ff_hot, about 0.3 mV common to both inputs on the 10 kOhm reference and
+   4 uV across the closed switch. It is accepted and held by the row
+   fb_select_leakage. In regulation the open switch draws 0.14 nA.
+
+Comparator kickback
+   2 um by 0.5 um input devices kicked 18.8 mV differential and 85 mV common
+   mode onto 100 kOhm with 50 fF. 1 um by 0.5 um devices give a 10 mV peak
+   that decays in about 6 ns and is under 0.1 uV at the next strobe.
+
+Comparator offset under mismatch exceeds the plan's line
+   Ten fixed-seed samples at tt ranged from -11.2 to +8.2 mV (about 6 mV
+   sigma), set by the small input pair. Divided by the stage-1 gain of 9, it
+   adds about 0.7 mV sigma at the amplifier input. It stays open: larger
+   input devices would multiply the kickback, and the whole-circuit mismatch
+   row shows its effect on the output.
+
+Comparator bench found no resolution time under mismatch
+   The 1 mV overdrive was applied around zero rather than around the offset,
+   on a second instance with its own draw. One instance now resolves
+   plus and minus 1 mV around its bisected offset.
+
+rppd noise bench did not run
+   The .noise input source had no AC value, and the save list dropped the
+   noise vectors. The source now carries ac 1 and the save list names
+   onoise_spectrum and onoise_total. The kit's rppd then shows 4kTR within
+   0.01 % at the three corners.

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Datasheet curves from the run folders of a sign-off run.
+
+Writes doc/plots/startup.png, loop_gain.png, psrr.png and noise.png from the
+typical-corner runs of ldo_cal, stability, psrr and noise. The folder names
+follow signoff's spec/BENCH/RUN layout under the given run root.
+"""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from limora.stability import tian_loop_gain  # noqa: E402
+from limora.wrdata import read_table  # noqa: E402
+
+
+def find(root, bench, run):
+    folder = root / "spec" / bench / run
+    if not folder.is_dir():
+        sys.exit(f"plot_datasheet: no run folder {folder}")
+    return folder
+
+
+def startup(root, out):
+    _, data = read_table(find(root, "ldo_cal", "tt_iload_5m") / "settle.txt", ("time", None, None))
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(data[:, 0] * 1e6, data[:, 1], label="vout")
+    axis.plot(data[:, 0] * 1e6, data[:, 2], label="en", alpha=0.6)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("Enable, calibration and start-up, tt, 5 mA (schematic)")
+    axis.legend(loc="lower right")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "startup.png", dpi=90)
+
+
+def loop_gain(root, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for run, label in (("tt_esr_20m_iload_5m", "5 mA, 20 mOhm"), ("tt_esr_200m_iload_5m", "5 mA, 200 mOhm"),
+                       ("tt_esr_20m_iload_50u", "0.05 mA, 20 mOhm")):
+        folder = find(root, "stability", run)
+        _, voltage = read_table(folder / "stability_v.txt", ("frequency", None, None, None, None))
+        _, current = read_table(folder / "stability_i.txt", ("frequency", None, None, None, None))
+        gain = tian_loop_gain(voltage[:, 1] + 1j * voltage[:, 2], voltage[:, 3] + 1j * voltage[:, 4],
+                              current[:, 1] + 1j * current[:, 2], current[:, 3] + 1j * current[:, 4])
+        magnitude.semilogx(voltage[:, 0], 20 * np.log10(np.abs(gain)), label=label)
+        phase.semilogx(voltage[:, 0], np.degrees(np.unwrap(np.angle(gain))), label=label)
+    magnitude.axhline(0, color="k", lw=0.5)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.set_title("Loop gain by Tian's method, tt (schematic)")
+    magnitude.legend(fontsize=8)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (magnitude, phase):
+        axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "loop_gain.png", dpi=90)
+
+
+def psrr(root, out):
+    _, data = read_table(find(root, "psrr", "tt") / "psrr.txt", ("frequency", None, None))
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.semilogx(data[:, 0], -20 * np.log10(np.abs(data[:, 1] + 1j * data[:, 2])))
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.set_title("Supply rejection at 5 mA, tt (schematic)")
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "psrr.png", dpi=90)
+
+
+def noise(root, out):
+    _, data = read_table(find(root, "noise", "tt") / "noise.txt", ("frequency", None))
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.loglog(data[:, 0], data[:, 1] * 1e9)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/sqrt(Hz))")
+    axis.set_title("Output noise density at 5 mA, tt (schematic, .noise)")
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "noise.png", dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("root", type=Path, help="signoff's folder for the configuration, e.g. build/signoff/limora")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+    for plot in (startup, loop_gain, psrr, noise):
+        plot(args.root, args.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+# Limora
+
+Limora is a 0.85 V low-noise LDO for the RF rail of a power-management chip,
+on IHP SG13G2 with sg13_lv devices and the kit's rppd, rhigh and MIM passives.
+It regulates 0.05 to 5 mA from a 1.14 to 1.32 V input over -40 to 105 C, into
+an external 1 uF capacitor with 20 to 200 mOhm of ESR and 1 nH. Its error
+amplifier has a dynamic-threshold PMOS input pair, whose n-wells are driven
+from the gates through a self-cascode follower and a degeneration resistor,
+as in "Improved dynamic threshold MOS transistor with a self-cascode
+subcircuit" (section 3). At every enable a 5-bit successive-approximation
+calibration, clocked at 2 MHz, trims the amplifier's offset with a current DAC
+in its load.
+
+```
+ REF ─10k─┬──────────────────┐
+          │             ┌────┴─────┐ out1 ┌───────────┐ out2 ┌─────────────┐ gate ┌──────┐
+          └─fb_select───┤ ea_core  ├─────►│ ea_stage2 ├─────►│ gate_buffer ├──┬──►│ pass ├──┬── VOUT
+     tap ──────────────►│ DTMOS    │ mir  │ NMOS CS   │      │ PMOS SF     │  │   └──────┘  │  1 uF
+                        └─┬──┬───┬─┘      │ lag R-C   │      └─────────────┘  │             │  ESR, 1 nH
+               trim_dac ──┘  │   └─► comparator ─► cal_fsm ◄─ CLK, EN    current_limit    divider ── tap
+                          bias ── bias_ok ──────►   │ trim, cal, start   (gate clamp)      bleeder
+```
+
+## Results
+
+Figures from `signoff run signoff/limora.toml`, on the schematic with
+estimated wire loads (nothing is drawn or extracted yet). The worst value over
+the three corners and the listed loads and ESRs is given, from the bench named.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts not built yet, are listed in
+`signoff/pending` with their reasons. `doc/datasheet.rst` has the block
+figures, and `doc/design_review.rst` the review findings with the runs that
+cover them.
+
+## Set-up and use
+
+Two commands, on a machine with the chip tools (ngspice 45, Icarus Verilog,
+the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` command):
+
+```
+make demo     # installs the Python packages, builds the logic, runs the whole circuit at typical
+make check    # the tests: pytest, then the whole sign-off; this is what .ci/run calls
+```
+
+`make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, and
+`make gmid` writes the gm/ID tables that the sizes come from.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the benches against the
+specification's rows in `signoff/limora.limits.toml` (a locked copy) and the
+project's own rows in `signoff/limora.toml`. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
+the verdict is SIGNOFF OPEN.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and `ldo.spice`, the level above |
+| rtl/ | the calibration FSM in SystemVerilog, and its co-simulation wrapper |
+| benches/ | ngspice decks, their post scripts, and the reset test |
+| limora/ | the measurement code: noise integration, PSRR, settling, loop gain |
+| scripts/ | gm/ID sweep and look-up, logic build, set-up |
+| tests/ | pytest suites, Icarus benches, test cases and the planted faults |
+| doc/ | datasheet, design review, design failures |
