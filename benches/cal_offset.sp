@@ -36,7 +36,7 @@ xbuf_t4 t4 t4_d vin 0 sg13g2_buf_1
 .control
 set num_threads=1
 option reltol=1e-3
-save v(out1) v(mir) v(vin) v(t0) v(t1) v(t2) v(t3) v(t4)
+save v(out1) v(mir) v(vin) v(t0) v(t1) v(t2) v(t3) v(t4) v(cal)
 tran 10n 58u 0 100n
 
 let imbalance = v(out1) - v(mir)
@@ -46,8 +46,19 @@ let stage_gain = (imbalance_after - imbalance_before) / 0.5m
 let offset_left = -imbalance_before / stage_gain * 1000
 echo "stage1_gain = $&stage_gain"
 echo "offset_left_mv = $&offset_left"
-let offset_left_abs = abs(offset_left)
-echo "offset_left_abs_mv = $&offset_left_abs"
+
+* one trim step, read from the last trial bit of the search: t0 first rises when that trial is set,
+* and out1 has settled 450 ns later, before the strobe
+meas tran lsb_set when v(t0)=0.55 rise=1
+let before_lsb = lsb_set - 20n
+let after_lsb = lsb_set + 450n
+meas tran imbalance_lsb_before find imbalance at=$&before_lsb
+meas tran imbalance_lsb_after find imbalance at=$&after_lsb
+let step_imbalance = abs(imbalance_lsb_after - imbalance_lsb_before)
+let step_mv = step_imbalance / abs(stage_gain) * 1000
+echo "trim_step_mv = $&step_mv"
+let offset_left_lsb = abs(imbalance_before) / step_imbalance
+echo "offset_left_lsb = $&offset_left_lsb"
 
 meas tran vin_final avg v(vin) from=54u to=58u
 meas tran code_b0 avg v(t0) from=54u to=58u

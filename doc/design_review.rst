@@ -109,7 +109,8 @@ Second review
        clears a trial bit when the comparator reads out1 above mir. A bench
        offset of plus and minus 4 mV is calibrated out and the offset left
        is measured.
-     - ``cal_offset`` rows cal_offset_left and cal_offset_code.
+     - ``cal_offset`` rows cal_offset_left, cal_offset_code_up and
+       cal_offset_code_down, at every corner.
    * - 3
      - The current-limit loop runs at every start-up, with no dominant pole
        and no stability check.

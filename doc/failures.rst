@@ -94,6 +94,21 @@ DAC of 122 devices doubled the whole-circuit run time
    is now one instance of 2^k unit fingers. The kit scales mismatch with
    total gate area, so a bit spreads as its units would.
 
+Release kicked the bias lines and reset the calibration
+   In the first mismatch sample at tt the regulator never started. When
+   the FSM released the pass gate, the gate buffer's pull-down limit and the
+   current-limit reference swung their drains, and their gate capacitance
+   kicked nb up by 90 mV for a few ns. The bias_ok replica sink, fed from nb,
+   then pulled the flag low for 7 ns, which reset the FSM into calibration,
+   and the cycle repeated every 15 us. nb and pb now carry about 3 pF of
+   MOS decoupling each, and the flag is filtered over about 100 ns.
+
+Lag switch cost phase margin
+   Opening the lag network during calibration put the switch's resistance in
+   series with the lag resistor, and the margin at ff_hot, 20 mOhm and 5 mA
+   fell to 49.5 degrees. A wider switch and a 26 kOhm resistor bring it to
+   55.7 degrees.
+
 Calibration logic
 -----------------
 

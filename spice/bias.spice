@@ -47,8 +47,18 @@ xready_p1 ready_n running vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ; nand gate
 xready_p2 ready_n headroom vin vin sg13_lv_pmos w=0.15u l=1u ng=1 ; nand gate, weak because headroom tops out below vin
 xready_n1 ready_n running ready_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; nand gate, series pair doubled
 xready_n2 ready_mid headroom vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; nand gate, series pair doubled
-xflag_p bias_ok ready_n vin vin sg13_lv_pmos w=1u l=0.13u ng=1 ; output inverter
-xflag_n bias_ok ready_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; output inverter
+* the flag is filtered over about 100 ns before the output inverter, so a kick on nb or pb when the
+* pass gate is released cannot glitch bias_ok and reset the calibration
+xfilter ready_n ready_filtered vss rppd w=2e-6 l=770e-6 b=0 ; 100 kohm
+xfilter_cap vss ready_filtered vss vss sg13_lv_nmos w=12u l=12u ng=1 ; about 1 pf of gate
+xflag_p bias_ok ready_filtered vin vin sg13_lv_pmos w=1u l=0.13u ng=1 ; output inverter
+xflag_n bias_ok ready_filtered vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; output inverter
+
+* bias line decoupling
+* the gate buffer's pull-down limit and the current-limit reference swing their drains when the pass
+* gate is released, and their gate capacitance kicked nb by 90 mV, so both lines carry about 3 pf
+xdecouple_nb vss nb vss vss sg13_lv_nmos w=20u l=20u ng=1 ; 400 um2 of gate, inverted at nb
+xdecouple_pb vin pb vin vin sg13_lv_pmos w=20u l=20u ng=1 ; 400 um2 of gate, inverted at pb
 
 * estimated wire loads
 xw_core_gate core_gate vss cparasitic c=10f ; runs across the nine core devices
