@@ -27,7 +27,20 @@ Figures from `signoff run signoff/limora.toml`, on the schematic with
 estimated wire loads (nothing is drawn or extracted yet). The worst value over
 the three corners and the listed loads and ESRs is given, from the bench named.
 
-RESULTS_TABLE
+| Row of the specification | Limit | Worst (schematic) | Case | Bench |
+|---|---|---|---|---|
+| Output error after calibration | 12 mV max | 4.9 mV | ff_hot, 0.05 mA | ldo_cal |
+| Output error, 6 mismatch samples | 12 mV max | 2.0 mV | tt, 5 mA | ldo_cal |
+| Enable to output within 1 % | 100 us max | 63.2 us | ff_hot, 0.05 mA | ldo_cal |
+| Quiescent current | 200 uA max | 152 uA | tt, 0.05 mA | ldo_cal |
+| Output noise, 10 Hz to 100 kHz | 35 uVrms max | 25.5 uVrms | ff_hot, 5 mA | noise |
+| PSRR at 100 kHz | 30 dB min | 34.5 dB | ss_cold, 5 mA | psrr |
+| Phase margin | 50 deg min | 55.7 deg | ff_hot, 20 mOhm, 5 mA | stability |
+| Undershoot, 0.5 to 5 mA step | 10 mV max | 1.4 mV | ff_hot, 20 mOhm | load_step |
+| Bias start-up | 10 us max | 0.36 us | ff_hot | bias_startup |
+| Noise stretch | 20 uVrms max | 25.5 uVrms, missed | ff_hot | noise |
+| PSRR at 1 MHz stretch | 20 dB min | 28.5 dB | ss_cold | psrr |
+| Reset test of the logic | 0 unknown | 0 | | fsm_reset |
 
 Rows that are not met yet, and parts not built yet, are listed in
 `signoff/pending` with their reasons. `doc/datasheet.rst` has the block
