@@ -32,8 +32,9 @@ Plan review
      - A short-channel pass device leaks about 2 mA at ff_hot with its gate at
        VIN, far above the 70 uA that the lightest load and the divider sink.
      - critical
-     - The pass device is 6000 um by 0.25 um, which leaks about 6 uA at
-       ff_hot and sources 30 mA at ss_cold with its gate at the floor.
+     - The pass device is 6000 um by 0.25 um. It leaks 5.6 uA at ff_hot, and
+       at ss_cold it sources 8.4 mA with stage 2 at 0.1 V and 32 mA with
+       stage 2 at 0 V, as during the start-up ramp.
      - ``op_window`` row pass_leakage at every corner.
    * - 3
      - A gate clamp sized at ff_hot starves the start-up ramp at ss_cold, and
