@@ -110,9 +110,10 @@ ff_hot   -4 mV         10          0.86 mV    -0.72 mV    0.84 LSB
 
 In six fixed-seed mismatch samples at tt and 5 mA the calibrated code ranged
 from 13 to 19 and the output error after calibration from 0.32 to 1.96 mV
-(``ldo_cal``). The comparator's own offset in ten mismatch samples at tt
-ranged from -11.2 to +8.2 mV (``comparator``), which the stage-1 gain of 9
-divides to about 0.7 mV sigma at the input.
+(``ldo_cal``). The comparator's own offset ranged from -11.2 to +8.2 mV in
+ten fixed-seed mismatch samples at tt, from a design run outside CI
+(``signoff sim signoff/limora.toml comparator --samples 10``, schematic). The
+stage-1 gain of 9 divides it to about 0.7 mV sigma at the input.
 
 Blocks
 ------

@@ -3,7 +3,8 @@ Design failures
 
 Each entry is a design or bench failure met while the first whole circuit was
 built, with its cause and the change that fixed it. Figures come from
-schematic runs of the named bench.
+schematic runs of the named bench, made with ``signoff sim`` while designing,
+at the corner named.
 
 Signal path
 -----------
