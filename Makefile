@@ -1,9 +1,12 @@
 CONFIG ?= signoff/limora.toml
 BENCH ?= ldo_cal
 CORNER ?= tt
-PYTHON ?= python3
+PYTHON ?= build/venv/bin/python
+JOBS ?= 6
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS = ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: setup rtl gmid bench demo test signoff check clean
+.PHONY: setup rtl gmid bench demo test signoff check clean crossings offsets mismatch noise-breakdown
 
 build/.setup: scripts/setup.sh
 	sh scripts/setup.sh
@@ -30,9 +33,27 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 check: test
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# runs outside ci, recorded in the datasheet
+
+crossings: rtl
+	signoff sim crossings/limora_crossings.toml bias_startup ea_ac op_window trim_dac comparator \
+		fb_select rppd_noise limit_stability cal_offset stability psrr noise load_step \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/runs/crossings
+
+offsets: rtl
+	signoff sim $(CONFIG) cal_offset --corner tt --samples 30 -j $(JOBS) --out build/runs/offsets
+	$(PYTHON) scripts/offsets.py build/runs/offsets doc/plots/offsets.png
+
+mismatch: rtl
+	signoff sim $(CONFIG) ldo_cal --corner ss_cold,ff_hot --samples 6 --at iload=5m -j $(JOBS) --out build/runs/mismatch
+
+noise-breakdown: rtl
+	signoff sim crossings/limora_crossings.toml noise_breakdown --corner tt,ss_cold,ff_hot \
+		--schematic -j 3 --out build/runs/noise_breakdown
 
 clean:
 	rm -rf build

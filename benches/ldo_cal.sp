@@ -9,7 +9,8 @@ ven en_source 0 PWL(0 0 8u 0 8.01u {vdd})
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3, which keeps it near three minutes
+* the whole-circuit transient runs at a relative tolerance of 1e-3, which keeps it to 8 to 15 minutes
+* of one core on a loaded machine
 option reltol=1e-3
 
 save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
@@ -18,6 +19,11 @@ tran 10n 140u 0 100n
 meas tran vout_final avg v(vout) from=130u to=140u
 let vout_error = abs(vout_final - 0.85) * 1000
 echo "vout_error_mv = $&vout_error"
+
+* drift between the last two 10 us windows, which shows whether the error is read settled
+meas tran vout_before avg v(vout) from=120u to=130u
+let drift = abs(vout_final - vout_before) * 1000
+echo "vout_drift_mv = $&drift"
 
 * input current less the load, after the bleeder is off
 meas tran iin_final avg i(vin) from=130u to=140u

@@ -1,5 +1,7 @@
 """Integrated noise from a sampled spectral density."""
 
+import re
+
 import numpy as np
 
 from limora import MeasurementError
@@ -46,3 +48,44 @@ def integrate_density(freq, density, f_low, f_high):
         # expm1 keeps the slope near -1 (flicker) accurate
         total += start * (span if abs(exponent) < 1e-12 else np.expm1(exponent) / (slope + 1))
     return float(np.sqrt(total))
+
+
+def contributions(text, groups, prefix="onoise_total"):
+    """Return the rms of each group of noise sources, and the total, from ngspice's integrated noise plot.
+
+    `text` is what `print all` writes in the noise2 plot after a noise analysis
+    with a summary point count. `groups` maps a group name to a regular
+    expression on the source name. A source that no expression matches goes
+    to the group "other". The sum of squares must close on the printed total.
+    """
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, sign, value = line.rpartition(" = ")
+        if not sign:
+            raise MeasurementError(f"line {number}: no 'name = value'")
+        try:
+            values.setdefault(name.strip(), []).append(float(value))
+        except ValueError:
+            raise MeasurementError(f"line {number}: {value.strip()!r} is not a number") from None
+
+    if prefix not in values:
+        raise MeasurementError(f"no {prefix} in the noise summary")
+    total = values[prefix][0]
+    named = {name[len(prefix) + 1:]: found for name, found in values.items() if name.startswith(prefix + "_")}
+    if not named or not total > 0:
+        raise MeasurementError("no noise contributions")
+
+    # device totals repeat their sources, so only leaves count
+    leaves = [name for name in named if not any(other.startswith(name + "_") for other in named)]
+    patterns = {group: re.compile(expression) for group, expression in groups.items()}
+    power = dict.fromkeys([*groups, "other"], 0.0)
+    for name in leaves:
+        group = next((group for group, pattern in patterns.items() if pattern.search(name)), "other")
+        power[group] += sum(value * value for value in named[name])
+
+    summed = np.sqrt(sum(power.values()))
+    if abs(summed - total) > 0.01 * total:
+        raise MeasurementError(f"contributions sum to {summed:g}, the total is {total:g}")
+    return {group: float(np.sqrt(value)) for group, value in power.items()}, total

@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from limora import MeasurementError  # noqa: E402
-from limora.noise import integrate_density  # noqa: E402
+from limora.noise import contributions, integrate_density  # noqa: E402
 from limora.psrr import rejection_db  # noqa: E402
 from limora.settle import enable_time, final_value  # noqa: E402
 from limora.stability import margins, tian_loop_gain  # noqa: E402
@@ -114,6 +114,40 @@ def test_post_noise_wrong_vector(tmp_path):
     write_table(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], [freq, np.full(freq.size, 50e-9)])
     code, figures, _ = post("post_noise.py", tmp_path)
     assert code != 0 and not figures
+
+
+NOISE_SUMMARY = """onoise_total = 5.0000000000e-06
+onoise_total_n.xldo.xcore.xm1f.nsg13_lv_pmos = 9.9e-04
+onoise_total_n.xldo.xcore.xm1f.nsg13_lv_pmos_flicker = 0.0000000000e+00
+onoise_total_n.xldo.xcore.xm1f.nsg13_lv_pmos_flicker = 3.0000000000e-06
+onoise_total_n.xldo.xdiv.xr1.nr1 = 7.7e-04
+onoise_total_n.xldo.xdiv.xr1.nr1_body thermal noise = 2.0000000000e-06
+onoise_total_n.xldo.xdiv.xr1.nr1_body 1/f noise = 2.0000000000e-06
+onoise_total_rload = 1.0000000000e-06
+onoise_total_rload_thermal = 1.0000000000e-06
+"""
+NOISE_GROUPS = {"pair": r"\.xcore\.xm1[rf]\.", "divider": r"\.xdiv\."}
+
+
+def test_noise_contributions_grouped():
+    text = NOISE_SUMMARY.replace("5.0000000000e-06", f"{np.sqrt(9 + 8 + 1) * 1e-6:.10e}")
+    groups, total = contributions(text, NOISE_GROUPS)
+    assert total == pytest.approx(np.sqrt(18) * 1e-6)
+    assert groups["pair"] == pytest.approx(3e-6)
+    assert groups["divider"] == pytest.approx(np.sqrt(8) * 1e-6)
+    assert groups["other"] == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    NOISE_SUMMARY,
+    NOISE_SUMMARY.replace("onoise_total = ", "inoise_total = "),
+    NOISE_SUMMARY.replace("= 2.0000000000e-06", "= two"),
+    NOISE_SUMMARY.replace(" = 9.9e-04", " 9.9e-04"),
+    "onoise_total = 1e-6\n",
+])
+def test_noise_contributions_bad_summary(text):
+    with pytest.raises(MeasurementError):
+        contributions(text, NOISE_GROUPS)
 
 
 # psrr
@@ -353,6 +387,34 @@ def test_post_stability_probe_runs_swapped(tmp_path):
     (tmp_path / "swap.txt").rename(tmp_path / "stability_i.txt")
     code, figures, _ = post("post_stability.py", tmp_path)
     assert code != 0 and not figures
+
+
+def write_probe_runs(folder, freq, loop):
+    receiver, driver = 2e4, 5e3
+    forward = loop * (receiver + driver) / (receiver * driver)
+    total = forward + 1 / receiver + 1 / driver
+    v_volt = (1 / driver) / total
+    i_volt = -v_volt / receiver
+    v_curr = 1 / total
+    i_curr = (forward + 1 / driver) / total
+    names = ["frequency", "v(x)", "v(x)", "i(vprobe)", "i(vprobe)"]
+    for name, (v, i) in (("stability_v.txt", (v_volt, i_volt)), ("stability_i.txt", (v_curr, i_curr))):
+        write_table(folder / name, names, [freq, v.real, v.imag, i.real, i.imag])
+
+
+@pytest.mark.parametrize("phases, worst", [
+    ((-150, -100, -120), 30),
+    ((-120, -100, -150), 30),
+    ((-110, -155, -125), 25),
+])
+def test_post_stability_worst_of_three(tmp_path, phases, worst):
+    freq = np.logspace(0, 9, 901)
+    write_probe_runs(tmp_path, freq, three_crossings(freq, phases))
+    code, figures, message = post("post_stability.py", tmp_path)
+    assert code == 0, message
+    assert figures["crossings"] == 3
+    assert figures["pm_deg"] == pytest.approx(worst, abs=1e-3)
+    assert figures["ugf_hz"] == pytest.approx(10 ** (8 / 3), rel=1e-4)
 
 
 def test_post_stability_bad_input(tmp_path):
