@@ -6,7 +6,8 @@ JOBS ?= 6
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS = ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: setup rtl gmid bench demo test signoff check clean crossings offsets mismatch noise-breakdown
+.PHONY: setup rtl gmid bench demo test signoff check clean crossings offsets mismatch noise-breakdown \
+	layout layout-plot
 
 build/.setup: scripts/setup.sh
 	sh scripts/setup.sh
@@ -26,13 +27,19 @@ bench: rtl
 demo: rtl
 	signoff sim $(CONFIG) ldo_cal --corner tt --samples 0
 
+layout: setup
+	$(PYTHON) layout/ea_core.py
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/ea_core.gds -rd png=doc/plots/ea_core_layout.png
+
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
 	signoff run $(CONFIG)
 
-check: test
+check: test layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
