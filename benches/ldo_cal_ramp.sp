@@ -15,7 +15,8 @@ option reltol=1e-3
 
 let t_settled = tstop - 10u
 save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
-tran 10n $&tstop 0 100n
+* the supply starts at 0 v, so the run starts from rest instead of an operating point, which fails at ss_cold
+tran 10n $&tstop 0 100n uic
 
 meas tran vout_final avg v(vout) from=$&t_settled to=$&tstop
 let vout_error = abs(vout_final - 0.85) * 1000

@@ -15,21 +15,21 @@ rfb fb_source fb 10.3k
 
 * the blocks around the limit loop, each loaded as in the regulator
 xbias vin 0 en_b ref pb nb bias_ok bias
-xcore vin 0 pb ref fb out1 mir tail well_ref well_fb ea_core
+xcore vin 0 pb ref fb out1 mir tail well_ref well_fb vin ea_core
 vt0 t0 0 {vdd*(code-2*floor(code/2))}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*floor(code/16)}
-xdac vin 0 nb t0 t1 t2 t3 t4 mir out1 trim_dac
+xdac vin 0 nb t0 t1 t2 t3 t4 mir out1 0 trim_dac
 xcmp vin 0 0 out1 mir cmp comparator
-xstage2 vin 0 pb out1 out2 0 ea_stage2
+xstage2 vin 0 pb out1 out2 0 mir ea_stage2
 xbuffer vin 0 pb nb out2 gate 0 gate_buffer
 xpass vin gate vout pass_device
 vhold vout 0 {vhold}
 
 * probe between the buffer output and the replica gate
-xlimit vin 0 nb gate_probe gate current_limit
+xlimit vin 0 nb gate_probe gate limiting current_limit
 vprobe gate_probe gate dc 0 ac 1
 iprobe 0 gate_probe dc 0 ac 0
 

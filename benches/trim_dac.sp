@@ -1,4 +1,4 @@
-trim_dac difference current over the 32 codes, load nodes held at vload and at 0.2 v
+trim_dac difference current over the 32 codes, load nodes held where the regulating amplifier puts them and at 0.2 v
 .param vdd=1.2 vload=0.4
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -28,13 +28,33 @@ xbuf4 t4 bitin4 vin 0 sg13g2_buf_1
 
 vmir mir 0 {vload}
 vout1 out1 0 {vload}
-xdac vin 0 nb t0 t1 t2 t3 t4 mir out1 trim_dac
+xdac vin 0 nb t0 t1 t2 t3 t4 mir out1 0 trim_dac
+
+* amplifier copy at mid-scale, both inputs on the reference, for the load-node voltages
+vref ref_source 0 0.5
+rref ref_source ref 10k
+rfb ref_source fb 10.3k
+ven en_source 0 {vdd}
+ren en_source en 1k
+xbuf_en en_b en vin 0 sg13g2_buf_1
+xbias vin 0 en_b ref pb_copy nb_copy ok_copy bias
+xcore vin 0 pb_copy ref fb out1_copy mir_copy tail well_ref well_fb vin ea_core
+xdac_copy vin 0 nb_copy 0 0 0 0 vin mir_copy out1_copy 0 trim_dac
+xcmp vin 0 0 out1_copy mir_copy cmp comparator
+xstage2 vin 0 pb_copy out1_copy out2_copy 0 mir_copy ea_stage2
 
 .control
-save i(vmir) i(vout1) v(vin)
+save i(vmir) i(vout1) v(vin) v(mir_copy) v(out1_copy)
 op
 let high = v(vin)
 set high = "$&high"
+let mir_load = v(mir_copy)
+let out1_load = v(out1_copy)
+let mir_load_mv = mir_load * 1000
+let out1_load_mv = out1_load * 1000
+print mir_load_mv out1_load_mv
+alter vmir dc = $&mir_load
+alter vout1 dc = $&out1_load
 
 foreach pass 1 2
   if $pass = 2

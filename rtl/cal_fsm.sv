@@ -87,15 +87,14 @@ module cal_fsm (
                     end
                 end
 
-                // strobe every second cycle until the output arrives
+                // the loop tracks the soft-start ramp with its load nodes near balance, so a comparator
+                // flip does not mark arrival and the release runs for the slowest ramp's full count
                 RELEASE: begin
-                    if ((cmp_clk && !cmp) || count == RELEASE_LAST) begin
-                        state   <= HOLD;
-                        count   <= '0;
-                        cmp_clk <= 1'b0;
+                    if (count == RELEASE_LAST) begin
+                        state <= HOLD;
+                        count <= '0;
                     end else begin
-                        count   <= count + 7'd1;
-                        cmp_clk <= !cmp_clk;
+                        count <= count + 7'd1;
                     end
                 end
 

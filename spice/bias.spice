@@ -40,7 +40,10 @@ xstart pb kick core_gate vss sg13_lv_nmos w=1u l=0.5u ng=1 ; pulls pb down and f
 * amplifier headroom replica
 xreplica_tail tail pb vin vin sg13_lv_pmos w=2u l=2u ng=1 ; unit pmos, like the amplifier tail
 xreplica_input headroom ref tail tail sg13_lv_pmos w=20u l=1u ng=1 ; wide for weak inversion, gate current only on ref
-xreplica_sink headroom nb vss vss sg13_lv_nmos w=0.8u l=2u ng=1 ; 80 percent of the replica current
+xreplica_sink headroom nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ; 50 percent of the replica current, held once bias_ok is high
+* the flag drops this part of the sink once it is high, so a supply dip that leaves the core running keeps it
+xreplica_rise headroom nb rise_mid vss sg13_lv_nmos w=0.3u l=2u ng=1 ; another 30 percent until bias_ok rises
+xhysteresis rise_mid ready_filtered vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; opens the rising part once bias_ok is high
 
 * flag
 xready_p1 ready_n running vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ; nand gate

@@ -18,34 +18,38 @@ xbias vin vss en_b ref pb nb bias_ok bias
 xsel vin vss cal ref tap fb fb_select
 
 * error amplifier
-xcore vin vss pb ref fb out1 mir tail well_ref well_fb ea_core
-xdac vin vss nb t0 t1 t2 t3 t4 mir out1 trim_dac
+xgain_inv gain_on cal vin vss sg13g2_inv_1
+xcore vin vss pb ref fb out1 mir tail well_ref well_fb gain_on ea_core
+xdac vin vss nb t0 t1 t2 t3 t4 mir out1 cal trim_dac
 xcmp vin vss cmp_clk out1 mir cmp comparator
-xstage2 vin vss pb out1 out2 cal ea_stage2
+xstage2 vin vss pb out1 out2 cal mir ea_stage2
 xbuffer vin vss pb nb out2 gate cal gate_buffer
-xlimit vin vss nb gate gate current_limit
+xlimit vin vss nb gate gate limiting current_limit
+
+* soft start on the reference side of the first stage
+xsoft vin vss pb clk_b cal tail mir limiting ramp soft_start
 
 * output
 xpass vin gate vout pass_device
 * the divider senses at its own pin, so the load point closes the loop
 xdiv sense tap vss divider
-xbleed vout vss start bleeder
+xbleed vin vout vss start bleeder
 
 * well parasitics the mos model lacks
 * one kit vertical pnp per driven well, emitter on the tail, base on the well, collector on the substrate.
-* the emitter area is the p+ source area of one m1 (about 20 um2), and the collector area is the whole
-* 40 um by 30 um well, so the pnp's base-collector junction also stands for the well-to-substrate diode.
-xpnp_ref vss well_ref tail pnpMPA a=20.5p p=120u ac=1200p pc=140u
-xpnp_fb vss well_fb tail pnpMPA a=20.5p p=120u ac=1200p pc=140u
+* the emitter area is the p+ source area of one side's m1 as drawn (22 um2), and the collector area is
+* that side's two drawn wells of 40.6 um by 14.6 um, so the pnp's base-collector junction also stands for
+* the well-to-substrate diode.
+xpnp_ref vss well_ref tail pnpMPA a=22p p=120u ac=1186p pc=221u
+xpnp_fb vss well_fb tail pnpMPA a=22p p=120u ac=1186p pc=221u
 
 * estimated wire loads
-xw_out1 out1 vss cparasitic c=15f
-xw_mir mir vss cparasitic c=15f
+* ea_core's own wiring comes from its extraction, and out1 and mir keep only the routes from its ports
+* to stage 2, the trim dac, the comparator and the soft start
+xw_out1 out1 vss cparasitic c=10f
+xw_mir mir vss cparasitic c=10f
 xw_out2 out2 vss cparasitic c=10f
 xw_gate gate vss cparasitic c=100f
-xw_well_ref well_ref vss cparasitic c=10f
-xw_well_fb well_fb vss cparasitic c=10f
-xw_tail tail vss cparasitic c=10f
 xw_fb fb vss cparasitic c=10f
 xw_vout vout vss cparasitic c=200f
 .ends ldo_analog

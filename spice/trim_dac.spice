@@ -1,4 +1,4 @@
-.subckt trim_dac vin vss nb t0 t1 t2 t3 t4 mir out1
+.subckt trim_dac vin vss nb t0 t1 t2 t3 t4 mir out1 cal
 
 * unit current
 xreference mirror_gate nb vss vss sg13_lv_nmos w=1u l=2u ng=1 ; the unit nmos, 5 ua from nb
@@ -53,6 +53,16 @@ xsteer4_mir mir t4 bit4 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; switch, millivolts
 xsteer4_out out1 t4_n bit4 vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; switch, matches the mir side
 xinvert4_p t4_n t4 vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ; logic inverter
 xinvert4_n t4_n t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic inverter
+
+* half a step during calibration
+* the search stops on the last code before the comparator flips, which would leave up to a whole step.
+* half a unit on one load node while cal is high centres that on zero, and it goes to vin afterwards.
+xhalf_low half_mid unit_gate vss vss sg13_lv_nmos w=1u l=8u ng=1 ; half a unit lower device
+xhalf_top half unit_gate half_mid vss sg13_lv_nmos w=4u l=2u ng=1 ; half a unit cascode device
+xhalf_on out1 cal half vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; switch, matches the bit switches
+xhalf_off vin cal_n half vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ; dump, keeps the cascode saturated
+xinvert_cal_p cal_n cal vin vin sg13_lv_pmos w=0.5u l=0.13u ng=1 ; logic inverter
+xinvert_cal_n cal_n cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; logic inverter
 
 * estimated wire loads
 xw_unit_gate unit_gate vss cparasitic c=20f ; runs across all 48 units

@@ -21,8 +21,7 @@ module tb_cal_fsm;
     int failed = 0;
 
     int hidden_code = 0;
-    int arrival_strobe = 0;
-    int release_strobes = 0;
+    int flip_cycle = 0;
 
     bit watch_trim = 0;
     bit watch_done = 0;
@@ -46,12 +45,7 @@ module tb_cal_fsm;
     // comparator latch resolves 20 ns after the strobe and holds until the next one
     always @(posedge cmp_clk) begin
         #20;
-        if (cal) begin
-            cmp = (trim > hidden_code);
-        end else begin
-            release_strobes = release_strobes + 1;
-            cmp = !(arrival_strobe != 0 && release_strobes >= arrival_strobe);
-        end
+        cmp = (trim > hidden_code);
     end
 
     always @(trim)
@@ -76,33 +70,29 @@ module tb_cal_fsm;
               && ready === 1'b0, {what, ": outputs at reset values"});
     endtask
 
-    // follows one calibration from the first clock edge after en and bias_ok are high
-    task automatic observe(input int code, input int arrival, input string label, input int done_cycles);
+    // follows one calibration from the first clock edge after en and bias_ok are high, and flips cmp
+    // flip release cycles after cal falls, which must not end the release
+    task automatic observe(input int code, input int flip, input string label, input int done_cycles);
         int   edge_number;
         int   cal_fall;
         int   start_rise;
         int   start_fall;
         int   ready_rise;
-        int   arrival_edge;
-        int   expected_arrival;
+        int   release_end;
         int   sar_strobes[8];
         int   sar_strobe_count;
-        int   release_strobe_errors;
         int   release_strobe_count;
         int   wide_strobes;
         logic before_cal;
         logic before_start;
         logic before_ready;
         logic before_strobe;
-        logic before_cmp;
         logic [4:0] code_at_release;
 
         cal_fall = -1;
         start_rise = -1;
         start_fall = -1;
         ready_rise = -1;
-        arrival_edge = -1;
-        release_strobe_errors = 0;
         release_strobe_count = 0;
         wide_strobes = 0;
         sar_strobe_count = 0;
@@ -115,7 +105,6 @@ module tb_cal_fsm;
             before_start = start;
             before_ready = ready;
             before_strobe = cmp_clk;
-            before_cmp = cmp;
             #1;
             edge_number = edge_number + 1;
 
@@ -141,20 +130,17 @@ module tb_cal_fsm;
                     sar_strobe_count = sar_strobe_count + 1;
                 end else begin
                     release_strobe_count = release_strobe_count + 1;
-                    if (edge_number != cal_fall + 2 * release_strobe_count - 1)
-                        release_strobe_errors = release_strobe_errors + 1;
                 end
             end
 
-            if (cal_fall > 0 && edge_number > cal_fall && arrival_edge < 0) begin
-                if (before_strobe && !before_cmp)
-                    arrival_edge = edge_number;
-                else if (edge_number == cal_fall + RELEASE_CYCLES)
-                    arrival_edge = edge_number;
+            // the flip lands 30 ns after the edge, as a latch output would
+            if (cal_fall > 0 && flip > 0 && edge_number == cal_fall + flip) begin
+                #29;
+                cmp = !cmp;
             end
         end
 
-        expected_arrival = (arrival == 0) ? SAR_END + RELEASE_CYCLES : SAR_END + 2 * arrival;
+        release_end = SAR_END + RELEASE_CYCLES;
 
         check(cal_fall == SAR_END, $sformatf("%s: sync, settle and SAR end at edge %0d (saw %0d)",
               label, SAR_END, cal_fall));
@@ -166,14 +152,11 @@ module tb_cal_fsm;
         check(code_at_release == code[4:0],
               $sformatf("%s: final code %0d (hidden %0d)", label, code_at_release, code));
         check(start_rise == cal_fall, $sformatf("%s: start rises as cal falls", label));
-        check(release_strobe_errors == 0 && release_strobe_count == (expected_arrival - SAR_END) / 2,
-              $sformatf("%s: release strobes every second cycle (%0d strobes, %0d misplaced)",
-              label, release_strobe_count, release_strobe_errors));
-        check(arrival_edge == expected_arrival,
-              $sformatf("%s: arrival at edge %0d (saw %0d)", label, expected_arrival, arrival_edge));
-        check(start_fall == arrival_edge + HOLD_CYCLES,
-              $sformatf("%s: start ends %0d cycles after arrival (saw %0d)",
-              label, HOLD_CYCLES, start_fall - arrival_edge));
+        check(release_strobe_count == 0,
+              $sformatf("%s: no strobe after cal falls (%0d strobes)", label, release_strobe_count));
+        check(start_fall == release_end + HOLD_CYCLES,
+              $sformatf("%s: start ends %0d cycles after the release count (saw %0d)",
+              label, HOLD_CYCLES, start_fall - release_end));
         check(ready_rise == start_fall && cmp_clk === 1'b0 && cal === 1'b0,
               $sformatf("%s: ready with start low, cal low and the strobe stopped", label));
 
@@ -189,19 +172,17 @@ module tb_cal_fsm;
               $sformatf("%s: trim holds from release through done (%0d changes)", label, trim_events));
     endtask
 
-    task automatic calibrate(input int code, input int arrival, input string label);
+    task automatic calibrate(input int code, input int flip, input string label);
         en = 1'b0;
         bias_ok = 1'b0;
         @(negedge clk);
         #37;
         check_reset_values({label, " before enable"});
         hidden_code = code;
-        arrival_strobe = arrival;
-        release_strobes = 0;
         en = 1'b1;
         #60;
         bias_ok = 1'b1;
-        observe(code, arrival, label, 300);
+        observe(code, flip, label, 300);
     endtask
 
     // a 200 ns low pulse on one input, placed offset ns after a rising clock edge
@@ -215,8 +196,6 @@ module tb_cal_fsm;
         #100;
         check_reset_values({label, " during the pulse"});
         hidden_code = code;
-        arrival_strobe = 12;
-        release_strobes = 0;
         #100;
         if (on_bias)
             bias_ok = 1'b1;
@@ -249,9 +228,9 @@ module tb_cal_fsm;
         for (int i = 0; i < 10; i++)
             calibrate(hidden_for(i), 7 + 3 * i, $sformatf("code %0d", hidden_for(i)));
 
-        calibrate(19, 1, "arrival at the first strobe");
-        calibrate(12, 64, "arrival at the last strobe");
-        calibrate(9, 0, "release timeout");
+        calibrate(19, 1, "flip in the first release cycle");
+        calibrate(12, 127, "flip in the last release cycle");
+        calibrate(9, 0, "no flip");
 
         pulse_low(0, 120, 22, "en pulse in done");
         pulse_low(0, 420, 3, "en pulse across a clock edge");
@@ -279,8 +258,6 @@ module tb_cal_fsm;
         check_reset_values("bias_ok held low for 50 cycles");
         bias_ok = 1'b1;
         hidden_code = 6;
-        arrival_strobe = 9;
-        release_strobes = 0;
         observe(6, 9, "after bias_ok returns", 50);
 
         $display("%0d passed, %0d failed", passed, failed);
