@@ -10,8 +10,10 @@ ven en_source vin 0
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3, which keeps it near three minutes
-option reltol=1e-3
+* the whole-circuit transient runs at a relative tolerance of 1e-3, which keeps it to about 15 minutes
+* of one core. gear integration stopped at 284 us of the slow ramp with a time step too small at the
+* reference pin and the well pnp, so this deck integrates by the trapezoidal rule
+option reltol=1e-3 method=trap
 
 let t_settled = tstop - 10u
 save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)

@@ -5,6 +5,8 @@
 
 vref ref_source 0 0.5
 rref ref_source ref 10k
+* the reference pin's pad and wiring
+cref_pin ref 0 1p
 ren en_source en 1k
 vclk clk_source 0 PULSE(0 {vdd} 0 10n 10n 240n 500n)
 rclk clk_source clk 1k

@@ -25,8 +25,10 @@ Plan review
      - critical
      - A second stage (ea_stage2, NMOS common source with a PMOS load from
        VIN) and a PMOS source-follower buffer with its body on its source.
-     - ``op_window`` rows out2_floor, out2_ceiling, gate_floor and
-       gate_ceiling at every corner, at 0.05 and 5 mA. ``ldo_cal`` at both
+     - ``op_window`` rows out2_floor and out2_ceiling at every corner, at
+       0.05 and 5 mA, and gate_floor and gate_ceiling at every corner on a
+       buffer and pass-device copy with stage 2's output held at its floor
+       or ceiling, where the load does not enter. ``ldo_cal`` at both
        loads.
    * - 2
      - A short-channel pass device leaks about 2 mA at ff_hot with its gate at
@@ -128,3 +130,122 @@ Second review
      - major
      - start stays high for 32 cycles after arrival.
      - ``ldo_cal`` runs at 20 mOhm ESR by default, at both loads.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer reads it, from its netlists, operating
+points and block benches, and its verification was read for what it shows.
+Findings 8 to 21 of that review, and the smaller items found with them, are
+below. Each figure names the run that made it. All are schematic runs unless
+the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 8
+     - The 100 kOhm gain resistor across out1 and mir set stage 1's gain to
+       9.0 at tt and 6.8 at ss_cold during calibration, so the comparator's
+       offset reached the input at about one trim step.
+     - critical
+     - A switch in series with the gain resistor opens while cal is high (port gain_on), so the comparator reads the load nodes' own gain of 40.7 to 46.6. A half-unit sink on out1 during calibration centres the search on the flip.
+     - ``cal_offset`` row cal_residual: residual at the input over (trim step + 0.2 mV), 6 mismatch samples at every corner. ``ea_ac`` and ``op_window`` print the gain in both states, row stage1_gain_calibrating (at least 30).
+   * - 9
+     - Regulating needs out1 minus mir of -20.9 mV to +10.8 mV, which
+       calibration cannot see, up to 3.9 mV at the output.
+     - major
+     - ``op_window`` prints the term from both states' out1 minus mir, each referred to the input by its own gain, times 1/beta. Stage 2 shares the mirror's length and current density. It is 0.4 to 2.5 mV.
+     - ``op_window`` row operating_point_term (at most 4 mV) at every corner and both loads. ``cal_offset`` residual under mismatch at every corner. ``make mismatch`` runs the whole circuit on 6 samples at ss_cold and ff_hot.
+   * - 10
+     - Removing the gain resistor for good would leave the lag doublet
+       unchecked and the margin at 0.05 mA near 43 degrees.
+     - critical
+     - The resistor stays in the loop and is opened only while cal is high.
+     - ``stability`` row phase_margin at every corner, 0.05, 0.5 and 5 mA, 20 and 200 mOhm (worst 52.7 degrees).
+   * - 11
+     - The body drive used 36 to 72 mV of forward bias and bought about 10 %
+       more gm per microampere. Documents said the forward bias adds to the
+       tail voltage and that a gate-body junction current flows.
+     - major
+     - The self-cascode devices are eight 10 um fingers and each well resistor is 100 kOhm, so the forward bias is 71 mV at ss_cold, 98 at tt and 132 at ff_hot, with VIN minus tail at least 180 mV. The body drive gives 13 to 17 % more gm per microampere and 9 to 12 % less input noise than the same pair with each body on its source, and the tail sits 11 to 27 mV lower. Documents and comments are corrected. The reference pin carries 1.41 nA at ff_hot.
+     - ``ea_ac`` rows body_drive_gm and body_drive_noise (ratios against the source-tied pair) at every corner. ``op_window`` rows tail_headroom and forward_bias.
+   * - 12
+     - bias_ok fell at VIN of 1.091 V at ss_cold with no hysteresis, so a
+       dip to 1.08 V restarted calibration and dropped the output.
+     - major
+     - The headroom replica's sink drops from 80 % to 50 % of the replica current once bias_ok rises. bias_ok rises at 1.071 V and falls at 1.000 V at ss_cold, 71 mV lower. The logic keeps its code through a dip that leaves the bias running.
+     - ``bias_startup`` rows bias_ok_rise and bias_ok_hysteresis at every corner. ``ldo_cal_dip`` at ss_cold and 5 mA (rows dip_recovery, dip_keeps_code, dip_no_recalibration).
+   * - 13
+     - The lag capacitor started at 0 V at release, out2 could sit at a rail
+       during calibration, and a tracking ramp makes the comparator's first
+       flip a false arrival.
+     - major
+     - While cal is high the lag capacitor is held at mir and out2 at vin. Release is a fixed 128 cycles (64 us), longer than the slowest soft-start ramp, with no comparator strobe.
+     - ``ldo_cal`` rows vout_error, enable_time and inrush at every corner and both loads. The Icarus bench of the logic.
+   * - 14
+     - The current limit and the start-up slope both follow the bias current,
+       which spreads 2.2 to 1, so the 30 to 50 mA window and the 50 mA
+       inrush could not both be met.
+     - major
+     - A soft start sets the output's slope from the clock: a charge-sharing pump (a capacitor ratio of about 0.0075 per clock) drives a third input device on the reference side, so the lower of the ramp and REF sets the target. The limit's reference is 28 bias units, above the soft start's current at ss_cold. One attempt at a reference that spreads less is recorded in the failure notes.
+     - ``ldo_cal`` rows inrush and enable_time. ``limit_stability`` rows limit_window and limit_phase_margin. inrush (61.8 mA at ff_hot) and limit_window (28.4 to 93.6 mA) stand open in ``signoff/pending``.
+   * - 15
+     - The loop model would miss the supply path through stage 2's
+       VIN-referenced load.
+     - major
+     - Not built yet. The loop model, with that path, stands in
+       ``signoff/pending``.
+     - none yet
+   * - 16
+     - Split self-cascode stacks do not merge in LVS.
+     - minor
+     - The midpoints of a side's self-cascode stacks are joined in metal in the drawn core.
+     - ``signoff/ea_core.toml`` lvs (Magic and netgen) and the kit's own KLayout LVS (row kit_lvs_match).
+   * - 17
+     - At ff_hot and 0.05 mA the output was still falling in ldo_cal's
+       window (4.92 mV read, 4.41 mV settled).
+     - major
+     - ldo_cal prints the change of the output's average between its last
+       two 10 us windows.
+     - ``ldo_cal`` row vout_drift (at most 0.25 mV between the 120 to 130 us and 130 to 140 us windows) at every corner and both loads.
+   * - 18
+     - bias_startup judged only copies enabled after their ramps.
+     - major
+     - Each ramp in ``bias_startup`` also has a copy enabled part-way up the ramp, with its own unit load, and the judged start-up time is the worst of all copies. A copy that never starts reports the run length.
+     - ``bias_startup`` row bias_startup at every corner.
+   * - 19
+     - The phase-margin script's worst pick was untested; min could become
+       max and every test still passed.
+     - minor
+     - Known-answer cases with three crossings of unequal margin, the worst
+       first, last and in the middle, go through the post script itself.
+     - ``tests/test_measure.py`` test_post_stability_worst_of_three. With
+       min changed to max in the script, all three cases fail.
+   * - 20
+     - The bleeder's 1 mA stopped within 0.1 ns, and the 1 nH of the
+       capacitor put a 10 mV spike on the output.
+     - major
+     - A weak 30 um pull-down and 1 pF on the bleeder's gate turn it off over about a microsecond.
+     - ``ldo_cal`` row enable_time at every corner and both loads.
+   * - 21
+     - Leaving the current-limited start-up ramp overshot +17.5 mV at tt and
+       5 mA.
+     - major
+     - The soft start sets the start-up slope, and while the current limit acts a weak sink lowers the ramp, so the output returns at the soft-start slope.
+     - ``ldo_limit_exit`` (a 5 Ohm short for 10 us at 5 mA) row limit_exit_peak at every corner. ``ldo_cal`` enable_time.
+
+Smaller items found with them: the mirror's comment gave 64 um2 at 4 um
+length for devices of 32 um2, and the forward bias was given as 45 mV where
+36 to 72 mV was measured. Both comments are rewritten for the sizes now drawn.
+The plan review's table said that gate_floor and gate_ceiling run at 0.05
+and 5 mA, and it now says how they run. The
+mirror now keeps at least 102 mV of saturation margin. out2 keeps 27 mV above
+its floor at ss_cold and 5 mA, against the 50 mV asked for, and that row
+stands open. The trim step is measured with the DAC's outputs at the
+load-node voltages of a regulating amplifier copy in the same deck.

@@ -166,9 +166,9 @@ Comparator kickback
 Comparator offset under mismatch exceeds the plan's line
    Ten fixed-seed samples at tt ranged from -11.2 to +8.2 mV (about 6 mV
    sigma), set by the small input pair. Divided by the stage-1 gain of 9, it
-   adds about 0.7 mV sigma at the amplifier input. It stays open: larger
-   input devices would multiply the kickback, and the whole-circuit mismatch
-   row shows its effect on the output.
+   added about 0.7 mV sigma at the amplifier input. Larger input devices
+   would multiply the kickback, so the gain resistor is now opened during
+   calibration instead (see below), and the offset is divided by 41 to 47.
 
 Comparator bench found no resolution time under mismatch
    The 1 mV overdrive was applied around zero rather than around the offset,
@@ -180,3 +180,175 @@ rppd noise bench did not run
    noise vectors. The source now carries ac 1 and the save list names
    onoise_spectrum and onoise_total. The kit's rppd then shows 4kTR within
    0.01 % at the three corners.
+
+Calibration gain, body drive and stage 2
+----------------------------------------
+
+Figures in this section come from schematic runs of the named bench at the
+corner named, made with ``signoff sim`` while designing.
+
+Gain switch alone left too little calibration gain
+   With the 16 um by 2 um mirror, opening the gain resistor gave a gain of
+   29.4 at ff_hot (``cal_offset``). The mirror is now 8 um by 2 um (w/l of
+   4), and the gain during calibration is 40.7 at ff_hot.
+
+Wider self-cascode fingers lost the forward bias
+   Raising the self-cascode current with 20 um fingers gave only 16 mV of
+   forward bias at ss_cold, and a 40 um, two-finger M2 gave 5 mV once the
+   well resistors were 100 kOhm (``op_window``). Eight 10 um fingers with
+   100 kOhm give 71, 98 and 132 mV at ss_cold, tt and ff_hot.
+
+Long mirror and stage 2 cost phase margin
+   Mirror and stage-2 devices at 4 um length raised stage 2's gain at high
+   frequency, and the margin fell to 7.5 degrees at tt, 200 mOhm and 5 mA
+   (``stability``). Both are at 2 um again, and the lag network is 17 kOhm
+   with 34 pF.
+
+Stage 2 must share the mirror's length
+   Stage 2 at 2 um against a mirror at 4 um put out1 68 mV below mir at
+   ff_hot, so the term between the calibration point and the operating point
+   was 15 mV at the output and the mirror kept 9 mV of saturation margin
+   (``op_window``).
+
+The search stopped below the flip
+   At a calibration gain of 43 the search left 1.09 trim steps at -4 mV
+   (``cal_offset``), because the comparator resolves the imbalance that the
+   trial bit leaves, which sits half a step from the flip. A half-unit sink
+   on out1 while cal is high, dumped to vin afterwards, centres the search,
+   and the offset left is 0.09 step there.
+
+Gain read before the larger lag network settled
+   ``cal_offset`` read the regulating gain 2 us after its input step and got
+   9.0 instead of 10.1. The real amplifier is now read 18 us after the step,
+   and the open-loop copy holds its lag network open.
+
+A larger lag capacitor cost the PSRR margin
+   A 49 pF lag capacitor put the doublet's zero near 190 kHz and kept every
+   stability case above 53 degrees, but PSRR at 100 kHz fell to 29.7 dB at
+   ss_cold and 5 mA (``psrr``). With 34 pF the zero sits near 280 kHz, PSRR is
+   30.7 dB and the worst margin 52.7 degrees. 26 pF gave 31.4 dB and 50.3
+   degrees, and a 26 kOhm resistor with 13 pF gave 32.3 dB but 23 degrees at
+   tt, 200 mOhm and 5 mA, where the ESR plateau crossed 0 dB near 4.6 MHz.
+
+out2 sits on its floor at ss_cold
+   At ss_cold and 5 mA out2 is 27 mV above its 0.1 V floor (``op_window``),
+   against the 50 mV asked for. A 240 um follower in the gate buffer gave
+   67 mV, but stage 2 then leaves triode there, and the loop gain on the
+   200 mOhm ESR plateau reaches 0 dB near the 1 nH resonance, with -8 degrees
+   of margin (160 and 200 um gave +8 and -3 degrees). The follower stays at
+   100 um and the row stands open.
+
+Soft start and current limit
+----------------------------
+
+Weak soft-start input gave an inrush burst
+   The first ramp input device (20 um by 1 um) sat 68 mV above the feedback
+   composite at equal current at tt (90 mV at ff_hot), so at release the loop
+   asked for about 0.1 V at once and drew 51 mA at tt and 5 mA (``ldo_cal``).
+   A 100 um by 0.5 um device trails the ramp by 29 to 41 mV.
+
+Pump steps drew current bursts
+   Each pump step moved the loop's target by about 15 mV every 500 ns, and the
+   loop answered each with a burst up to the current limit, 62 mA at tt
+   (``ldo_cal``). A 500 kOhm rhigh with 4 pF smooths the ramp. Its capacitor
+   shares the pump charge, which first halved the slope (enable at 110 us at
+   tt), so the sampling capacitor was doubled to 60 fF.
+
+Back-off before smoothing relaxed
+   The limiting flag pulled the ramp down at every burst, and the output
+   stuck between 0.36 and 0.55 V in 50 mA pulses at tt. With the smoothing
+   in place the back-off acts only in a real overload.
+
+Operating point failed at ss_cold with the soft start
+   The ramp and sampling nodes had only capacitors and gates when the clock
+   stopped or the supply was zero, and a cross-coupled NOR phase generator
+   stopped convergence. A 20 nA keeper from pb gives the ramp a DC level, the
+   phases come from the clock and a delayed copy without a loop, and the
+   whole-circuit decks start with uic from zero supply.
+
+Leaving current limit overshot
+   Without the back-off, a 5 Ohm short held for 10 us at tt overshot by
+   +26.6 mV after it opened (``ldo_limit_exit``). With the back-off the output
+   climbs back at the soft-start slope and peaks at 0.847 V at every corner.
+
+Inrush still above 50 mA at ff_hot
+   At ff_hot the loop's first turn-on, about 8 us after release, draws a
+   61.8 mA burst at both loads, above the steady soft-start current of 35 to
+   44 mA, and the limiting flag trips only near 63 mA there (``ldo_cal``).
+   The row stands open.
+
+Current-limit reference from a gate-source voltage
+   One attempt replaced part of the bias reference with a gate-source voltage
+   over rppd. The voltage barely moves over the corners (0.411 V at ss_cold,
+   0.376 V at ff_hot), and rppd's spread made the current larger at ff_hot,
+   so the limit went from 24.5 mA (ss_cold, 0.7 V) to 75.1 mA (ff_hot, 0 V)
+   (``limit_stability``). The reference is 28 bias units again, and the
+   limit spreads from 28.4 to 93.6 mA.
+
+bias_ok had no hysteresis
+   bias_ok fell at VIN of 1.089 V at ss_cold, so a dip to 1.08 V restarted the
+   calibration. The headroom replica's sink is now 80 % of the replica current
+   until bias_ok rises and 50 % after, and bias_ok rises at 1.071 V and falls
+   at 1.000 V at ss_cold (``bias_startup``).
+
+Drawn core
+----------
+
+Kit LVS read an empty schematic
+   The kit's LVS reader does not take kit devices as x-subcircuit calls with
+   ``;`` comments, and reported a mismatch against an empty netlist. The LVS
+   bench writes a copy with M and R elements and the comments cut.
+
+Kit LVS lost nets on unequal resistor segments
+   Twelve segments of 64.17 um for a 770 um resistor left tail, vss and the
+   wells unmatched in the kit's LVS, with only a warning on the resistors.
+   The segment counts now divide the lengths exactly (20 of 38.5 um, and 5 of
+   29.4 um for the gain resistor).
+
+Kit LVS matched devices of the wrong size
+   With a 16 um by 4 um mirror drawn against an 8 um by 2 um schematic the
+   kit's LVS still printed a match and only warned on the device pairs. The
+   bench reads the LVS database and counts any pair that does not match
+   cleanly, so that case gives kit_lvs_match = 0.
+
+Magic lost the gain resistor's far end once
+   One extraction found 13 nets against 12, though KLayout joined the
+   resistor's end. The cause was not found. The next drawing matched, and a
+   later drawing with vias back on the resistor heads matched too.
+
+Operating point did not converge with the extracted core
+   With the extracted core, op_window's operating point at ss_cold went
+   through gmin and source stepping into a transient that had not finished
+   after ten minutes, on singular matrices between the resistor segments'
+   nodes of its amplifier copies. A 1e12 Ohm shunt at every node
+   (``rshunt``) lets it converge in seconds, and the schematic gives the same
+   figures with and without it. The mirror's saturation voltage is read on a
+   copy of the device at the same gate voltage, because the extraction
+   renumbers devices.
+
+Whole-circuit transient stopped at the reference pin
+   With ea_core extracted, the fifth mismatch sample of ``ldo_cal`` at tt and
+   5 mA stopped at 56.5 us with a time step too small at node ref, where the
+   reference pin had only the gates' capacitance behind its 10 kOhm source.
+   The whole-circuit benches now give the pin 1 pF for its pad and wiring,
+   and the six samples run through (2.3 to 4.6 mV of output error).
+
+Slow supply ramp stopped under gear integration
+   ``ldo_cal_ramp`` with en tied to VIN and a 1 V/ms ramp from 0.9 V stopped at
+   284 us at tt with a time step too small, at the reference pin and then at
+   the well pnp, with the pin capacitance in place or not, and at 276 us with
+   a 1e12 Ohm shunt at every node. The deck integrates by the trapezoidal
+   rule, and the run ends calibrated with 1.86 mV of output error.
+
+Noise stretch
+-------------
+
+Attempt at 20 uVrms with a larger mirror
+   The mirror is the largest noise group, 18.8 of 24.8 uVrms at tt and 5 mA
+   (``make noise-breakdown``, schematic). One attempt kept its w/l of 4 at
+   four times the area (16 um by 4 um, stage 2 at 20 um by 4 um to match).
+   Output noise fell to 19.0, 17.5 and 20.6 uVrms at tt, ss_cold and ff_hot,
+   so the stretch was still missed at ff_hot, and the phase margin at tt,
+   200 mOhm and 5 mA fell to 30.3 degrees, with the ESR plateau crossing
+   0 dB at 3.9 MHz (``noise`` and ``stability``, schematic). It was not
+   adopted, and the drawn core keeps the 8 um by 2 um mirror.

@@ -23,24 +23,28 @@ in its load.
 
 ## Results
 
-Figures from `signoff run signoff/limora.toml`, on the schematic with
-estimated wire loads (nothing is drawn or extracted yet). The worst value over
-the three corners and the listed loads and ESRs is given, from the bench named.
+Figures from `signoff run signoff/limora.toml`, with ea_core simulated from
+its drawn layout (Magic's extraction, capacitance only) and every other block
+from its schematic with estimated wire loads. The worst value over the three
+corners and the listed loads and ESRs is given, from the bench named.
 
-| Row of the specification | Limit | Worst (schematic) | Case | Bench |
+| Row of the specification | Limit | Worst | Case | Bench |
 |---|---|---|---|---|
-| Output error after calibration | 12 mV max | 4.9 mV | ff_hot, 0.05 mA | ldo_cal |
-| Output error, 6 mismatch samples | 12 mV max | 2.0 mV | tt, 5 mA | ldo_cal |
-| Enable to output within 1 % | 100 us max | 63.2 us | ff_hot, 0.05 mA | ldo_cal |
-| Quiescent current | 200 uA max | 152 uA | tt, 0.05 mA | ldo_cal |
-| Output noise, 10 Hz to 100 kHz | 35 uVrms max | 25.5 uVrms | ff_hot, 5 mA | noise |
-| PSRR at 100 kHz | 30 dB min | 34.5 dB | ss_cold, 5 mA | psrr |
-| Phase margin | 50 deg min | 55.7 deg | ff_hot, 20 mOhm, 5 mA | stability |
-| Undershoot, 0.5 to 5 mA step | 10 mV max | 1.4 mV | ff_hot, 20 mOhm | load_step |
-| Bias start-up | 10 us max | 0.36 us | ff_hot | bias_startup |
-| Noise stretch | 20 uVrms max | 25.5 uVrms, missed | ff_hot | noise |
-| PSRR at 1 MHz stretch | 20 dB min | 28.5 dB | ss_cold | psrr |
+| Output error after calibration | 12 mV max | 3.15 mV | ss_cold, 5 mA | ldo_cal |
+| Enable to output within 1 % | 100 us max | 61.4 us | ss_cold, 5 mA | ldo_cal |
+| Quiescent current | 200 uA max | 151 uA | tt, 0.05 mA | ldo_cal |
+| Output noise, 10 Hz to 100 kHz | 35 uVrms max | 26.4 uVrms | ff_hot, 5 mA | noise |
+| PSRR at 100 kHz | 30 dB min | 30.7 dB | ss_cold, 5 mA | psrr |
+| Phase margin | 50 deg min | 52.7 deg | ss_cold, 20 mOhm, 0.5 mA | stability |
+| Undershoot, 0.5 to 5 mA step | 10 mV max | 1.86 mV | ff_hot, 20 mOhm | load_step |
+| Bias start-up | 10 us max | 3.44 us | ss_cold | bias_startup |
+| Noise stretch | 20 uVrms max | 26.4 uVrms, missed | ff_hot | noise |
+| PSRR at 1 MHz stretch | 20 dB min | 31.9 dB | tt | psrr |
 | Reset test of the logic | 0 unknown | 0 | | fsm_reset |
+
+`signoff run signoff/ea_core.toml` signs off the drawn core alone: the kit's
+KLayout DRC, LVS, the kit's own LVS, the project's rule measurement, and the
+noise row on the extracted netlist (26.5 uVrms worst, at ff_hot).
 
 Rows that are not met yet, and parts not built yet, are listed in
 `signoff/pending` with their reasons. `doc/datasheet.rst` has the block
@@ -50,15 +54,22 @@ cover them.
 ## Set-up and use
 
 Two commands, on a machine with the chip tools (ngspice 45, Icarus Verilog,
-the IHP SG13G2 kit under `PDK_ROOT` and the `signoff` command):
+KLayout with the kit's Python, Magic, netgen, the IHP SG13G2 kit under
+`PDK_ROOT` and the `signoff` command). The Python packages go into a virtual
+environment under `build/`:
 
 ```
 make demo     # installs the Python packages, builds the logic, runs the whole circuit at typical
-make check    # the tests: pytest, then the whole sign-off; this is what .ci/run calls
+make check    # the tests: pytest, the layout, then signoff run on every configuration; what .ci/run calls
 ```
 
 `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, and
-`make gmid` writes the gm/ID tables that the sizes come from.
+`make gmid` writes the gm/ID tables that the sizes come from. `make layout`
+draws ea_core into `build/gds/`. Runs too long for CI, whose results are in the
+datasheet: `make crossings` (each block's shortest bench at the crossings of
+the ranges), `make offsets` (offset before and after trim over 30 draws at
+tt), `make mismatch` (the whole circuit on 6 samples at ss_cold and ff_hot)
+and `make noise-breakdown`.
 
 ## Sign-off
 
@@ -76,6 +87,8 @@ the verdict is SIGNOFF OPEN.
 | rtl/ | the calibration FSM in SystemVerilog, and its co-simulation wrapper |
 | benches/ | ngspice decks, their post scripts, and the reset test |
 | limora/ | the measurement code: noise integration, PSRR, settling, loop gain |
-| scripts/ | gm/ID sweep and look-up, logic build, set-up |
+| layout/ | the gdstk script of ea_core, the kit LVS bench and the rule measurement |
+| crossings/ | the configuration of the crossing corners, run by `make crossings` |
+| scripts/ | gm/ID sweep and look-up, logic build, set-up, datasheet plots |
 | tests/ | pytest suites, Icarus benches, test cases and the planted faults |
 | doc/ | datasheet, design review, design failures |
