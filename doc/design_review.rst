@@ -161,13 +161,13 @@ the row says extracted.
        calibration cannot see, up to 3.9 mV at the output.
      - major
      - ``op_window`` prints the term from both states' out1 minus mir, each referred to the input by its own gain, times 1/beta. Stage 2 shares the mirror's length and current density. It is 0.4 to 2.5 mV.
-     - ``op_window`` row operating_point_term (at most 4 mV) at every corner and both loads. ``cal_offset`` residual under mismatch at every corner. ``make mismatch`` runs the whole circuit on 6 samples at ss_cold and ff_hot.
+     - ``op_window`` row operating_point_term (at most 4 mV) at every corner and both loads. At the crossings it reaches 5.9 mV (ss_hot), listed in ``signoff/pending``. ``cal_offset`` residual under mismatch at every corner. ``make mismatch`` runs the whole circuit on 6 samples at ss_cold and ff_hot; it has not been run yet, and the term under mismatch stands open in ``signoff/pending``.
    * - 10
      - Removing the gain resistor for good would leave the lag doublet
        unchecked and the margin at 0.05 mA near 43 degrees.
      - critical
      - The resistor stays in the loop and is opened only while cal is high.
-     - ``stability`` row phase_margin at every corner, 0.05, 0.5 and 5 mA, 20 and 200 mOhm (worst 52.7 degrees).
+     - ``stability`` row phase_margin at every corner, 0.05, 0.5 and 5 mA, 20 and 200 mOhm (worst 52.7 degrees). At the ff_cold crossing with 200 mOhm and 5 mA it is 8.6 degrees, listed in ``signoff/pending``.
    * - 11
      - The body drive used 36 to 72 mV of forward bias and bought about 10 %
        more gm per microampere. Documents said the forward bias adds to the

@@ -31,6 +31,7 @@ corners and the listed loads and ESRs is given, from the bench named.
 | Row of the specification | Limit | Worst | Case | Bench |
 |---|---|---|---|---|
 | Output error after calibration | 12 mV max | 3.15 mV | ss_cold, 5 mA | ldo_cal |
+| Output error, 6 mismatch samples | 12 mV max | 4.63 mV | tt, 5 mA | ldo_cal |
 | Enable to output within 1 % | 100 us max | 61.4 us | ss_cold, 5 mA | ldo_cal |
 | Quiescent current | 200 uA max | 151 uA | tt, 0.05 mA | ldo_cal |
 | Output noise, 10 Hz to 100 kHz | 35 uVrms max | 26.4 uVrms | ff_hot, 5 mA | noise |
