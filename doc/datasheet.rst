@@ -203,6 +203,14 @@ strobe) ranged from -1.47 to +0.74 mV, and the offset left after trim from
 
 ``make offsets`` repeats ``cal_offset`` on 30 fixed-seed mismatch draws at
 tt, and ``scripts/offsets.py`` prints both distributions and plots them.
+Over those 30 draws (``make offsets``, ea_core extracted, the rest
+schematic) the amplifier's offset before trim has a mean of +0.21 mV and a
+sigma of 0.86 mV, and after trim a mean of -0.21 mV, a sigma of 0.25 mV and a
+worst value of 0.66 mV.
+
+.. figure:: plots/offsets.png
+
+   Offset before and after trim, 30 draws at tt (``make offsets``).
 
 Whole-circuit mismatch
 ----------------------
