@@ -7,7 +7,7 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS = ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs
 
 .PHONY: setup rtl gmid bench demo test signoff check clean crossings offsets mismatch noise-breakdown \
-	layout layout-plot
+	layout layout-plot model
 
 build/.setup: scripts/setup.sh
 	sh scripts/setup.sh
@@ -18,13 +18,17 @@ setup: build/.setup
 rtl: setup
 	sh scripts/build_rtl.sh
 
+model: setup
+	mkdir -p build/model
+	openvaf model/limora_loop.va -o build/model/limora_loop.osdi
+
 gmid: setup
 	$(PYTHON) scripts/gmid_sweep.py
 
-bench: rtl
+bench: rtl model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-demo: rtl
+demo: rtl model
 	signoff sim $(CONFIG) ldo_cal --corner tt --samples 0
 
 layout: setup
@@ -36,29 +40,29 @@ layout-plot: layout
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl model
 	signoff run $(CONFIG)
 
-check: test layout
+check: test layout model
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 # runs outside ci, recorded in the datasheet
 
-crossings: rtl
+crossings: rtl model
 	signoff sim crossings/limora_crossings.toml bias_startup ea_ac op_window trim_dac comparator \
 		fb_select rppd_noise limit_stability cal_offset stability psrr noise load_step \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/runs/crossings
 
-offsets: rtl
+offsets: rtl model
 	signoff sim $(CONFIG) cal_offset --corner tt --samples 30 -j $(JOBS) --out build/runs/offsets
 	$(PYTHON) scripts/offsets.py build/runs/offsets doc/plots/offsets.png
 
-mismatch: rtl
+mismatch: rtl model
 	signoff sim $(CONFIG) ldo_cal --corner ss_cold,ff_hot --samples 6 --at iload=5m -j $(JOBS) --out build/runs/mismatch
 
-noise-breakdown: rtl
+noise-breakdown: rtl model
 	signoff sim crossings/limora_crossings.toml noise_breakdown --corner tt,ss_cold,ff_hot \
 		--schematic -j 3 --out build/runs/noise_breakdown
 

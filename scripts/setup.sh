@@ -24,7 +24,7 @@ fi
 "$venv/bin/python" -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib gdstk
 
 # tools this project runs but does not install
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp openvaf signoff; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH" >&2
         exit 1
