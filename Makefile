@@ -6,8 +6,8 @@ JOBS ?= 6
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS = ss_hot,ff_cold,ff_hot_low,ss_bcs,ff_wcs
 
-.PHONY: setup rtl gmid bench demo test signoff check clean crossings offsets mismatch noise-breakdown \
-	layout layout-plot model
+.PHONY: setup rtl gmid bench demo test signoff check clean crossings offsets mismatch noise-breakdown body-drive \
+	layout layout-plot model flow model-plots
 
 build/.setup: scripts/setup.sh
 	sh scripts/setup.sh
@@ -24,6 +24,9 @@ model: setup
 
 gmid: setup
 	$(PYTHON) scripts/gmid_sweep.py
+
+flow: setup
+	$(PYTHON) flow/fsm_flow.py
 
 bench: rtl model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
@@ -62,9 +65,18 @@ offsets: rtl model
 mismatch: rtl model
 	signoff sim $(CONFIG) ldo_cal --corner ss_cold,ff_hot --samples 6 --at iload=5m -j $(JOBS) --out build/runs/mismatch
 
+body-drive: rtl model
+	signoff sim crossings/limora_crossings.toml body_drive_sweep --corner tt,ss_cold,ff_hot \
+		-j 3 --out build/runs/body_drive
+	$(PYTHON) scripts/plot_body_drive.py build/runs/body_drive doc/plots/body_drive.png
+
 noise-breakdown: rtl model
 	signoff sim crossings/limora_crossings.toml noise_breakdown --corner tt,ss_cold,ff_hot \
 		--schematic -j 3 --out build/runs/noise_breakdown
+
+model-plots: model
+	signoff sim $(CONFIG) model_psrr --corner tt,ss_cold,ff_hot --out build/runs/model_plots -j 3
+	$(PYTHON) scripts/plot_model_psrr.py build/runs/model_plots doc/plots/psrr_model.png doc/plots/noise_model.png
 
 clean:
 	rm -rf build

@@ -16,8 +16,8 @@ xbuf_en en_b en vin 0 sg13g2_buf_1
 xbuf_clk clk_b clk vin 0 sg13g2_buf_1
 
 * the offset sits between the two amplifier inputs, and 0.5 mV more is added after calibration to read the gain.
-* the lag network takes about 20 us to settle that step, so the reading waits for it.
-vos fb ref PWL(0 {offset} 56u {offset} 56.01u {offset + 0.5m})
+* the lag network settles that step within about 10 us at tt, so the reading starts 14 us after it.
+vos fb ref PWL(0 {offset} 34u {offset} 34.01u {offset + 0.5m})
 
 * the calibration loop as in the regulator, with stage 2 as the load
 xbias vin 0 en_b ref pb nb bias_ok bias
@@ -54,9 +54,13 @@ xstage2_copy vin 0 pb_copy out1_copy out2_copy vin mir_copy ea_stage2
 
 .control
 set num_threads=1
+
+* with a code model present, xspice lowers the truncation-error tolerance of the whole circuit from 7 to 1.
+* the analog default gives the same figures here (ldo_cal at tt and 5 mA: 2.83 mV either way) in a third of the time.
+set xtrtol=7
 option reltol=1e-3
 save v(out1) v(mir) v(vin) v(t0) v(t1) v(t2) v(t3) v(t4) v(cal) v(cmp_clk) v(out1_copy) v(mir_copy)
-tran 10n 80u 0 100n
+tran 10n 52u 0 100n
 
 * copy gains and trim step
 let copy_imbalance = v(out1_copy) - v(mir_copy)
@@ -82,8 +86,8 @@ let drawn_mv = imbalance_drawn / gain_calibrating * 1000
 echo "drawn_offset_mv = $&drawn_mv"
 
 * offset left after trim, read in the regulating state
-meas tran imbalance_before avg imbalance from=50u to=56u
-meas tran imbalance_after avg imbalance from=74u to=80u
+meas tran imbalance_before avg imbalance from=30u to=34u
+meas tran imbalance_after avg imbalance from=48u to=52u
 let stage_gain = (imbalance_after - imbalance_before) / 0.5m
 let offset_left = -imbalance_before / stage_gain * 1000
 echo "stage1_gain = $&stage_gain"
@@ -93,12 +97,12 @@ echo "offset_left_lsb = $&offset_left_lsb"
 let residual_ratio = abs(offset_left) / (step_mv + 0.2)
 echo "residual_ratio = $&residual_ratio"
 
-meas tran vin_final avg v(vin) from=74u to=80u
-meas tran code_b0 avg v(t0) from=74u to=80u
-meas tran code_b1 avg v(t1) from=74u to=80u
-meas tran code_b2 avg v(t2) from=74u to=80u
-meas tran code_b3 avg v(t3) from=74u to=80u
-meas tran code_b4 avg v(t4) from=74u to=80u
+meas tran vin_final avg v(vin) from=48u to=52u
+meas tran code_b0 avg v(t0) from=48u to=52u
+meas tran code_b1 avg v(t1) from=48u to=52u
+meas tran code_b2 avg v(t2) from=48u to=52u
+meas tran code_b3 avg v(t3) from=48u to=52u
+meas tran code_b4 avg v(t4) from=48u to=52u
 let half = vin_final / 2
 let code = (code_b0 gt half) + 2 * (code_b1 gt half) + 4 * (code_b2 gt half) + 8 * (code_b3 gt half) + 16 * (code_b4 gt half)
 echo "trim_code = $&code"

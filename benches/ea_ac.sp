@@ -66,6 +66,9 @@ iinject_tied 0 out1_tied dc 0 ac 0
 
 .control
 set num_threads=1
+* a shunt of 1e12 ohm at every node lets the operating point converge with the extracted core, whose
+* resistor segments and dummies leave the gmin steps singular
+option rshunt=1e12
 save v(out1) v(fb) v(out1_cal) v(mir_cal) v(fb_cal) v(out1_tied) v(fb_tied) v(vin) v(tail) v(tail_tied)
 + i(vsupply) i(vsupply_tied) inoise_spectrum onoise_spectrum inoise_total onoise_total
 op

@@ -9,8 +9,11 @@ ven en_source 0 PWL(0 0 8u 0 8.01u {vdd})
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3, which keeps it to 8 to 15 minutes
-* of one core on a loaded machine
+* with a code model present, xspice lowers the truncation-error tolerance of the whole circuit from 7 to 1.
+* the analog default gives the same figures here (ldo_cal at tt and 5 mA: 2.83 mV either way) in a third of the time.
+set xtrtol=7
+
+* the whole-circuit transient runs at a relative tolerance of 1e-3
 option reltol=1e-3
 
 save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
@@ -53,5 +56,8 @@ echo "ready_us = $&ready_us"
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(vout) v(en)
+
+* trim code and phases for the datasheet's start-up curve
+wrdata phases.txt v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(cal_d) v(start_d) v(ready)
 .endc
 .end

@@ -10,9 +10,13 @@ ven en_source vin 0
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3, which keeps it to about 15 minutes
-* of one core. gear integration stopped at 284 us of the slow ramp with a time step too small at the
-* reference pin and the well pnp, so this deck integrates by the trapezoidal rule
+* with a code model present, xspice lowers the truncation-error tolerance of the whole circuit from 7 to 1.
+* the analog default gives the same figures here (ldo_cal at tt and 5 mA: 2.83 mV either way) in a third of the time.
+set xtrtol=7
+
+* the whole-circuit transient runs at a relative tolerance of 1e-3. gear integration stopped at 284 us of
+* the slow ramp with a time step too small at the reference pin and the well pnp, so this deck integrates
+* by the trapezoidal rule
 option reltol=1e-3 method=trap
 
 let t_settled = tstop - 10u

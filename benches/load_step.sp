@@ -19,5 +19,10 @@ echo "undershoot_mv = $&undershoot"
 meas tran vout_after avg v(vout) from=35u to=40u
 let load_regulation = (vout_before - vout_after) * 1000
 echo "load_regulation_mv = $&load_regulation"
+
+* output for the datasheet's load-step curve
+set wr_singlescale
+set wr_vecnames
+wrdata load_step.txt v(vout)
 .endc
 .end

@@ -44,6 +44,9 @@ xcmp vin 0 0 out1_copy mir_copy cmp comparator
 xstage2 vin 0 pb_copy out1_copy out2_copy 0 mir_copy ea_stage2
 
 .control
+* a shunt of 1e12 ohm at every node lets the operating point converge with the extracted core, whose
+* resistor segments and dummies leave the gmin steps singular
+option rshunt=1e12
 save i(vmir) i(vout1) v(vin) v(mir_copy) v(out1_copy)
 op
 let high = v(vin)
