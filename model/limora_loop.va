@@ -4,7 +4,7 @@
 module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
     inout vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp;
     electrical vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp;
-    electrical stage1, lag, supply, trial, soft, gate, cap_top, cap_mid;
+    electrical stage1, lag, supply, trial, soft, buffer, gate, cap_top, cap_mid, input_noise;
 
     // input offset and trim, input-referred
     parameter real vos = 0.0;
@@ -33,9 +33,15 @@ module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
     parameter real beta = 0.5 / 0.85 from (0:1);
     parameter real vop = 0.0;
 
-    // supply path through stage 2's vin-referenced load
-    parameter real share = 0.4;
-    parameter real fshare = 1e6 from (0:inf);
+    // stage 1 noise at its input, white in V^2/Hz and flicker in V^2 at 1 Hz
+    parameter real noise_white = 0.0 from [0:inf);
+    parameter real noise_flicker = 0.0 from [0:inf);
+
+    // supply paths, through stage 1 referred to its input and through stage 2's vin-referenced load
+    parameter real share_input = 6e-3;
+    parameter real fshare_input = 450e3 from (0:inf);
+    parameter real share = 0.8;
+    parameter real fshare = 5e6 from (0:inf);
     parameter real vnom = 1.2 from (0:inf);
 
     // pass device about its operating point
@@ -45,6 +51,8 @@ module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
     parameter real vsg_op = 0.45;
     parameter real vds_op = 0.3;
     parameter real ilim = 40e-3 from (0:inf);
+    parameter real knee_floor = 1e-6 from (0:inf);
+    parameter real knee_limit = 2e-3 from (0:inf);
 
     // output, divider, bleeder and soft start
     parameter real cout = 1e-6 from (0:inf);
@@ -86,8 +94,18 @@ module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
         I(soft) <+ (1 - is_on) * V(soft) * 1e-6 / 100e-9;
         I(soft) <+ 1e-6 * ddt(V(soft));
 
-        // stage 1 with its pole
+        // a nanosiemens leak keeps the node defined while the slope saturates at the first newton step
+        I(soft) <+ 1e-9 * V(soft);
+
+        // stage 1 noise at its input
+        I(input_noise) <+ V(input_noise);
+        I(input_noise) <+ white_noise(noise_white, "stage1_white");
+        I(input_noise) <+ flicker_noise(noise_flicker, 1.0, "stage1_flicker");
+
+        // stage 1 with its supply share and its pole
         error = V(soft) + imbalance + half * step + vop - beta * V(vout);
+        error = error + share_input * (V(vin) - vnom + ddt(V(vin)) / (`M_TWO_PI * fshare_input));
+        error = error + V(input_noise);
         I(stage1) <+ V(stage1) - a1 * error;
         I(stage1) <+ ddt(V(stage1)) / (`M_TWO_PI * f1);
 
@@ -101,16 +119,18 @@ module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
         I(supply) <+ V(supply) - share * (V(vin) - vnom);
         I(supply) <+ ddt(V(supply)) / (`M_TWO_PI * fshare);
 
-        // buffer pole onto the gate
-        I(gate) <+ V(gate) - (vnom + V(supply) - vsg_op - drive);
-        I(gate) <+ ddt(V(gate)) / (`M_TWO_PI * fbuf);
+        // buffer pole, then the supply share onto the gate
+        I(buffer) <+ V(buffer) - (vnom - vsg_op - drive);
+        I(buffer) <+ ddt(V(buffer)) / (`M_TWO_PI * fbuf);
+        V(gate) <+ V(buffer) + V(supply);
 
-        // pass device, off while calibrating or disabled
+        // pass device between zero and the limit, off while calibrating or disabled
         vsg = V(vin) - V(gate);
         vds = V(vin) - V(vout);
         headroom = 0.5 * (1 + tanh(vds / 0.02));
         ipass = iop + gm * (vsg - vsg_op) + gds * (vds - vds_op);
-        ipass = ilim * 0.5 * (1 + tanh((ipass - 0.5 * ilim) / (0.5 * ilim)));
+        ipass = 0.5 * (ipass + sqrt(ipass * ipass + knee_floor * knee_floor));
+        ipass = ilim - 0.5 * (ilim - ipass + sqrt((ilim - ipass) * (ilim - ipass) + knee_limit * knee_limit));
         I(vin, vout) <+ is_on * headroom * ipass;
 
         // divider, bleeder and the output capacitor with esr and esl

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet curves from the run folders of a sign-off run.
 
-Writes doc/plots/startup.png, loop_gain.png, psrr.png and noise.png from the
-typical-corner runs of ldo_cal, stability, psrr and noise. The folder names
+Writes doc/plots/startup.png, load_step.png, loop_gain.png, psrr.png and noise.png
+from the typical-corner runs of ldo_cal, load_step, stability, psrr and noise. The folder names
 follow signoff's spec/BENCH/RUN layout under the given run root.
 """
 import argparse
@@ -29,17 +29,50 @@ def find(root, bench, run):
 
 
 def startup(root, out):
-    _, data = read_table(find(root, "ldo_cal", "tt_iload_5m") / "settle.txt", ("time", None, None))
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(data[:, 0] * 1e6, data[:, 1], label="vout")
-    axis.plot(data[:, 0] * 1e6, data[:, 2], label="en", alpha=0.6)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.set_title("Enable, calibration and start-up, tt, 5 mA (ea_core extracted)")
-    axis.legend(loc="lower right")
-    axis.grid(alpha=0.3)
+    folder = find(root, "ldo_cal", "tt_iload_5m")
+    _, data = read_table(folder / "settle.txt", ("time", None, None))
+    _, phases = read_table(folder / "phases.txt", ("time",) + (None,) * 8)
+    supply = np.max(data[:, 2])
+    code = sum((phases[:, 1 + bit] > supply / 2) * 2 ** bit for bit in range(5))
+
+    # bits of one code change settle within nanoseconds of each other, so codes held under 50 ns are edges
+    times, codes = [phases[0, 0]], [code[0]]
+    for index in range(1, len(code)):
+        if code[index] != codes[-1]:
+            later = phases[index:, 0][code[index:] != code[index]]
+            if len(later) and later[0] - phases[index, 0] < 50e-9:
+                continue
+            times.append(phases[index, 0])
+            codes.append(code[index])
+    times.append(phases[-1, 0])
+    codes.append(codes[-1])
+    figure, (output, trim) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True,
+                                          gridspec_kw={"height_ratios": [2, 1]})
+    output.plot(data[:, 0] * 1e6, data[:, 1], label="vout")
+    output.plot(data[:, 0] * 1e6, data[:, 2], label="en", alpha=0.6)
+    output.plot(phases[:, 0] * 1e6, phases[:, 6] * 0.5, label="cal (scaled)", alpha=0.6)
+    output.set_ylabel("V")
+    output.set_title("Enable, calibration and start-up, tt, 5 mA (ea_core extracted)")
+    output.legend(loc="lower right", fontsize=8)
+    trim.step(np.array(times) * 1e6, codes, where="post")
+    trim.set_ylabel("trim code")
+    trim.set_xlabel("time (us)")
+    for axis in (output, trim):
+        axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "startup.png", dpi=90)
+
+
+def load_step(root, out):
+    _, data = read_table(find(root, "load_step", "tt_esr_20m") / "load_step.txt", ("time", None))
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e3)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("vout (mV)")
+    axis.set_title("Load step 0.5 to 5 mA in 1 us, tt, 20 mOhm (ea_core extracted)")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "load_step.png", dpi=90)
 
 
 def loop_gain(root, out):
@@ -95,7 +128,7 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    for plot in (startup, loop_gain, psrr, noise):
+    for plot in (startup, load_step, loop_gain, psrr, noise):
         plot(args.root, args.out)
 
 
