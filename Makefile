@@ -55,7 +55,7 @@ check: test layout model
 
 crossings: rtl model
 	signoff sim crossings/limora_crossings.toml bias_startup ea_ac op_window trim_dac comparator \
-		fb_select rppd_noise limit_stability cal_offset stability psrr noise load_step \
+		fb_select rppd_noise limit_stability cal_offset stability psrr noise load_step model_psrr \
 		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/runs/crossings
 
 offsets: rtl model

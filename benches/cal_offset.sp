@@ -56,7 +56,7 @@ xstage2_copy vin 0 pb_copy out1_copy out2_copy vin mir_copy ea_stage2
 set num_threads=1
 
 * with a code model present, xspice lowers the truncation-error tolerance of the whole circuit from 7 to 1.
-* the analog default gives the same figures here (ldo_cal at tt and 5 mA: 2.83 mV either way) in a third of the time.
+* the analog default gives the same code and offset left here in a quarter of the time.
 set xtrtol=7
 option reltol=1e-3
 save v(out1) v(mir) v(vin) v(t0) v(t1) v(t2) v(t3) v(t4) v(cal) v(cmp_clk) v(out1_copy) v(mir_copy)

@@ -9,10 +9,6 @@ ven en_source 0 PWL(0 0 8u 0 8.01u {vdd} 110u {vdd} 110.01u 0 110.2u 0 110.21u {
 .control
 set num_threads=1
 
-* with a code model present, xspice lowers the truncation-error tolerance of the whole circuit from 7 to 1.
-* the analog default gives the same figures here (ldo_cal at tt and 5 mA: 2.83 mV either way) in a third of the time.
-set xtrtol=7
-
 * the whole-circuit transient runs at a relative tolerance of 1e-3
 option reltol=1e-3
 

@@ -11,7 +11,7 @@ ven en_source vin 0
 set num_threads=1
 
 * with a code model present, xspice lowers the truncation-error tolerance of the whole circuit from 7 to 1.
-* the analog default gives the same figures here (ldo_cal at tt and 5 mA: 2.83 mV either way) in a third of the time.
+* the analog default gives the same output error here (1.86 mv after the slow ramp) in under a third of the time.
 set xtrtol=7
 
 * the whole-circuit transient runs at a relative tolerance of 1e-3. gear integration stopped at 284 us of

@@ -13,10 +13,6 @@ rshort short_bottom 0 5
 
 .control
 set num_threads=1
-
-* with a code model present, xspice lowers the truncation-error tolerance of the whole circuit from 7 to 1.
-* the analog default gives the same figures here (ldo_cal at tt and 5 mA: 2.83 mV either way) in a third of the time.
-set xtrtol=7
 option reltol=1e-3
 
 save v(vout) i(vin)

@@ -18,9 +18,30 @@ NOISE_SWEEP = "dec 20 10 100k"
 OUTPUT_CAP = 1e-6
 OUTPUT_ESL = 1e-9
 ONE_POLE_BAND = 300e3
+ZERO_BAND = 1e6
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURE = re.compile(r"error|fail|too small|singular|abort", re.IGNORECASE)
+SINGULAR = re.compile(r"^warning: singular matrix", re.IGNORECASE)
+CONVERGED = re.compile(r"^note: .*stepping completed", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def failure(output):
+    """First line that reports a failure, or None.
+
+    ngspice warns of a singular matrix on its way to an operating point and then steps gmin or the
+    sources. The warning counts as a failure only if no completed stepping follows it in the same stream.
+    """
+    pending = None
+    for line in output.splitlines():
+        text = line.strip()
+        if SINGULAR.search(text):
+            pending = pending or text
+        elif CONVERGED.search(text):
+            pending = None
+        elif FAILURE.search(text):
+            return text
+    return pending
 
 
 class Bench:
@@ -55,9 +76,10 @@ class Bench:
         log.write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise MeasurementError(f"{deck.name}: ngspice exited with {result.returncode}, see {log.name}")
-        for line in (result.stdout + result.stderr).splitlines():
-            if FAILURE.search(line):
-                raise MeasurementError(f"{deck.name}: {line.strip()}")
+        for stream in (result.stdout, result.stderr):
+            line = failure(stream)
+            if line:
+                raise MeasurementError(f"{deck.name}: {line}")
         values = {}
         for line in result.stdout.splitlines():
             match = FIGURE.match(line.strip())
@@ -222,18 +244,19 @@ def stage1_deck(include, op, vdd, code):
         f"ac {SWEEP}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "let stage1 = v(out1) / v(vout)",
+        "let stage1 = v(out1, mir) / v(vout)",
         "let beta = v(tap) / v(vout)",
         "wrdata stage1.txt stage1 beta",
         "alter vout acmag=0",
         "alter vin acmag=1",
         f"ac {SWEEP}",
-        "let supply = v(out1) / v(vin)",
-        "wrdata stage1_supply.txt supply",
+        "let supply = v(out1, mir) / v(vin)",
+        "let common_supply = v(mir) / v(vin)",
+        "wrdata stage1_supply.txt supply common_supply",
         "alter vin acmag=0",
         "alter vout acmag=1",
         "save inoise_spectrum onoise_spectrum inoise_total onoise_total",
-        f"noise v(out1) vout {NOISE_SWEEP}",
+        f"noise v(out1, mir) vout {NOISE_SWEEP}",
         "setplot previous",
         "wrdata stage1_noise.txt inoise_spectrum",
         ".endc",
@@ -263,7 +286,7 @@ def stage2_deck(include, op, vdd):
         "",
         "* stage 1's load nodes and the output held where the loop puts them",
         f"vout1 out1 0 {op['op_out1']:.10g} ac 1",
-        f"vmir mir 0 {op['op_mir']:.10g}",
+        f"vmir mir 0 {op['op_mir']:.10g} ac 0",
         f"vout vout 0 {vout:.10g}",
         "",
         "* pass device alone at the regulating gate and output",
@@ -281,7 +304,12 @@ def stage2_deck(include, op, vdd):
         "set wr_vecnames",
         "let stage2 = v(gate) / v(out1)",
         "wrdata stage2.txt stage2",
+        "alter vmir acmag=1",
+        f"ac {SWEEP}",
+        "let common = v(gate)",
+        "wrdata stage2_common.txt common",
         "alter vout1 acmag=0",
+        "alter vmir acmag=0",
         "alter vin acmag=1",
         f"ac {SWEEP}",
         "let share = v(gate) / v(vin)",
@@ -381,18 +409,20 @@ def main():
     first = bench.run("stage1", stage1_deck(include, op, vdd, code), ["block_out1", "divider_current"],
                       ["stage1.txt", "stage1_supply.txt", "stage1_noise.txt"])
     second = bench.run("stage2", stage2_deck(include, op, vdd),
-                       ["block_gate", "pass_current", "pass_gm", "pass_gds"], ["stage2.txt", "share.txt"])
+                       ["block_gate", "pass_current", "pass_gm", "pass_gds"],
+                       ["stage2.txt", "stage2_common.txt", "share.txt"])
     for name, block, whole in (("out1", first["block_out1"], op["op_out1"]),
                                ("gate", second["block_gate"], op["op_gate"])):
         if abs(block - whole) > 2e-3:
             raise MeasurementError(f"block bench puts {name} at {block:.4f} V against {whole:.4f} V in the loop")
 
     f1, (stage1, divided) = bench.table("stage1.txt", ["stage1", "beta"])
-    _, (supply1,) = bench.table("stage1_supply.txt", ["supply"])
+    _, (supply1, common_supply) = bench.table("stage1_supply.txt", ["supply", "common_supply"])
     f2, (stage2,) = bench.table("stage2.txt", ["stage2"])
+    _, (common2,) = bench.table("stage2_common.txt", ["common"])
     f3, (share,) = bench.table("share.txt", ["share"])
 
-    # stage 1 with the lag network, and its supply share referred to its input
+    # out1 minus mir with the lag network, and its supply share referred to the input
     beta = float(divided[0].real)
     gain1 = -stage1 / beta
     level = corner_frequency(f1, np.abs(gain1), 0.7 * abs(gain1[0]))
@@ -401,16 +431,32 @@ def main():
     (share_input, zero_input), _ = fit(
         f1, supply1 / gain1, lambda s, p: response(s, p[0], [], [p[1]]), [abs(supply1[0] / gain1[0]), 1e6])
 
-    # one-pole parts, below the gate follower's peaking
+    # stage 1's common mode at mir, a gain with one pole
+    (share_common, pole_common), error_common = fit(
+        f1, common_supply, lambda s, p: response(s, p[0], [p[1]]), [abs(common_supply[0]), 1e7])
+
+    # stage 2 and the buffer, one pole below the gate follower's peaking
     band = f2 <= ONE_POLE_BAND
     (a2, pole_buffer), _ = fit(
         f2[band], -stage2[band], lambda s, p: response(s, p[0], [p[1]]), [abs(stage2[0]), 1e7])
-    band = f3 <= ONE_POLE_BAND
-    (share_dc, pole_share), error3 = fit(
-        f3[band], share[band], lambda s, p: response(s, p[0], [p[1]]), [abs(share[0]), 1e6])
+
+    # the common mode and the supply share pass the same buffer pole, and each adds a zero of its own.
+    # fit them only up to a decade above 100 khz, since the follower's peaking above that needs more
+    # poles than the loop sees
+    band = f2 <= ZERO_BAND
+    sign = np.sign(-common2[0].real)
+    if sign == 0:
+        raise MeasurementError("stage 2's common-mode gain has no sign at the sweep's start")
+    (a2_common, common_zero), error_rejection = fit(
+        f2[band], -sign * common2[band], lambda s, p: response(s, p[0], [pole_buffer], [p[1]]),
+        [abs(common2[0]), pole_buffer])
+    a2_common *= sign
+    band = f3 <= ZERO_BAND
+    (share_dc, share_zero), error3 = fit(
+        f3[band], share[band], lambda s, p: response(s, p[0], [pole_buffer], [p[1]]), [abs(share[0]), pole_buffer])
 
     in_band(stage1_pole=pole1, lag_pole=lag_pole, lag_zero=lag_zero, share_input_zero=zero_input,
-            buffer_pole=pole_buffer, share_pole=pole_share)
+            common_pole=pole_common, buffer_pole=pole_buffer, common_zero=common_zero, share_zero=share_zero)
 
     # stage 1 noise at its input, white and flicker
     fn, density = noise_table(bench, "stage1_noise.txt", "inoise_spectrum")
@@ -421,7 +467,9 @@ def main():
     # loop model with those parameters
     card = {"a1": a1, "f1": pole1, "a2": a2, "flag_pole": lag_pole, "flag_zero": lag_zero,
             "fbuf": pole_buffer, "beta": beta, "share_input": share_input, "fshare_input": zero_input,
-            "share": share_dc, "fshare": pole_share, "vnom": vdd,
+            "share_common": share_common, "fshare_common": pole_common,
+            "a2_common": a2_common, "fcommon_zero": common_zero,
+            "share": share_dc, "fshare_zero": share_zero, "vnom": vdd,
             "gm": second["pass_gm"], "gds": second["pass_gds"], "iop": second["pass_current"],
             "vsg_op": vdd - op["op_gate"], "vds_op": vdd - op["op_vout"],
             "rdiv": op["op_vout"] / first["divider_current"],
@@ -454,10 +502,14 @@ def main():
         "lag_zero_khz": lag_zero / 1e3,
         "stage2_gain": a2,
         "buffer_pole_mhz": pole_buffer / 1e6,
+        "stage2_common_gain": a2_common,
+        "stage2_common_zero_mhz": common_zero / 1e6,
         "share": share_dc,
-        "share_pole_mhz": pole_share / 1e6,
+        "share_zero_mhz": share_zero / 1e6,
         "share_input_mv_per_v": share_input * 1e3,
         "share_input_zero_khz": zero_input / 1e3,
+        "share_common": share_common,
+        "share_common_pole_mhz": pole_common / 1e6,
         "pass_gm_ms": second["pass_gm"] * 1e3,
         "pass_gds_ms": second["pass_gds"] * 1e3,
         "beta": beta,
@@ -465,6 +517,8 @@ def main():
         "stage1_flicker_1hz_uv": np.sqrt(flicker) * 1e6,
         "fit_rms_stage1": error1,
         "fit_rms_share": error3,
+        "fit_rms_common": error_common,
+        "fit_rms_rejection": error_rejection,
         "noise_transistor_uvrms": integrate_density(fw, whole_noise, 10.0, 1e5) * 1e6,
         "noise_model_uvrms": integrate_density(fo, model_noise, 10.0, 1e5) * 1e6,
         "psrr_100k_transistor_db": rejection_db(frequency, transistor, 1e5),

@@ -352,3 +352,149 @@ Attempt at 20 uVrms with a larger mirror
    200 mOhm and 5 mA fell to 30.3 degrees, with the ESR plateau crossing
    0 dB at 3.9 MHz (``noise`` and ``stability``, schematic). It was not
    adopted, and the drawn core keeps the 8 um by 2 um mirror.
+
+Loop model
+----------
+
+Figures in this section come from ``model_psrr`` runs (the model against the
+whole circuit with ea_core extracted) at the corner named.
+
+A supply path through stage 1 was missing
+   With only stage 2's share of VIN at the pass gate, the model gave 53.3 dB
+   of PSRR at 100 kHz at tt against 37.7 dB on transistors. Stage 1's load
+   nodes move with VIN by about 6 mV/V referred to its input, and stage 2's
+   gain of 14 to 30 puts that on the gate against stage 2's own share. The
+   model carries stage 1's share referred to its input, with a zero, fitted
+   from the stage-1 block bench with VIN driven.
+
+A tanh limit flattened the pass device's gm
+   The pass current's limit, a tanh centred on half the limit, had a slope of
+   0.3 at 5 mA, so the model's gm was 0.3 of the device's. A smooth clamp
+   between zero and the limit keeps a slope of at least 0.998 at 5 mA.
+
+Soft-start node without a conductance
+   The ramp's slope saturates at the first Newton step and left its node
+   singular. It has a 1 nS leak.
+
+One-pole fit of the share ran away
+   A fit up to 1 MHz sent the share's pole to about 1e85 Hz, since the gate
+   follower peaks near 4 MHz. The share is fitted up to 300 kHz and added
+   after the buffer pole, so the model departs from the transistors above
+   about 2 MHz (38.5 against 50.6 dB at 10 MHz at tt).
+
+Reference noise counted twice
+   The model's ref input is high impedance, so the 10 kOhm source's whole
+   noise reached it on top of stage 1's input noise, which already holds it
+   (26.2 against 24.7 uVrms at tt). The model deck drives ref directly.
+
+The model's calibration nulled in the control language
+   A nulling loop written in ngspice's control language kept its state in
+   vectors that each op discards with its plot, so it never ended and grew to
+   430 MB. ``model_cal`` drives ngspice in pipe mode from Python and finds
+   each balance from a DC sweep of a floating current into fb, with a wider
+   second sweep if the first misses.
+
+A secant search diverged on a slipped DAC
+   With the load nodes at a rail, a secant step pushed the injected current
+   toward kiloamperes and the operating point failed. The DC sweeps above
+   replaced it, and the crossing finder must see exactly one falling zero.
+
+First trim DAC slip was too weak to plant
+   Bit 4's lower devices at 2 um instead of 8 um raised bit 4 only 1.76 times
+   (the shorter device has the higher threshold in this kit), and the model's
+   output error over six draws was 7.0 to 9.8 mV, inside the limit. The
+   planted slip draws them at 128 um width instead of 32 um: bit 4 reads 4.7
+   times its weight, and every one of 30 draws misses, at 34.6 to 40.7 mV.
+   Swapping bit 4's steering switches would not be caught either: by hand,
+   bit 4 set then equals bit 4 clear, so negative offsets still trim fully
+   and positive ones keep 2 to 5 mV at the output.
+
+Comparator ramp stopped on a slipped DAC
+   On one draw with the slip, the comparator's ramp transient stopped with a
+   time step too small at ref while about 70 uA was injected at fb. The
+   comparator is measured at the code nearest balance, where the injection
+   is small, and the transient is retried once at a relative tolerance of
+   1e-3.
+
+PSRR at the crossings
+---------------------
+
+Figures in this section come from ``signoff sim`` runs of ``psrr``,
+``stability``, ``model_psrr`` and ``make crossings`` benches (ea_core
+extracted, the rest schematic) at the corner named.
+
+A ground-referenced stage 2 passed the load nodes' common mode
+   The crossings gave 26.0, 23.6 and 29.9 dB of PSRR at 100 kHz at ss_hot,
+   ss_bcs and ff_hot_low, against 30 dB. The loop model showed the PSRR
+   already at its DC value there, and 100 times the loop gain in the model
+   still gave only 27.4, 29.9 and 29.7 dB, so no lag or gain change could mend
+   it. At 1.14 V the stage-1 tail source works with little headroom and
+   moves both load nodes with VIN (out1 0.23 V/V and mir 0.20 V/V at ss_hot),
+   and stage 2, an NMOS referenced to ground, amplified that common mode as
+   signal. Stage 2's load now mirrors a sense device on mir, so it amplifies
+   out1 against mir.
+
+First mirrored load cost the margin at 200 mOhm
+   With the load mirrored from mir (ratio 2, about 9 uA more) and the lag
+   capacitor still to ground, PSRR at 100 kHz was 31.8 to 59.2 dB at every
+   corner and crossing, but the margin at tt, 200 mOhm and 5 mA fell from
+   62.6 to 31.7 degrees: the ESR plateau of the loop gain rose 1.6 dB and
+   crossed 0 dB at 4.3 MHz.
+
+Lag capacitor returned to mir
+   Returning the lag capacitor (34 kOhm, 17 pF) to mir makes the doublet act
+   on out1 against mir alone. The margin at tt, 200 mOhm and 5 mA came back
+   only to 43.9 degrees. 25 kOhm with 18.5 pF gave 104.7 degrees there but
+   47.2 and 49.5 degrees at 0.5 mA (ss_cold, tt). 30 kOhm with 17.5 pF holds
+   at least 51.1 degrees at every point of the three corners, and the PSRR at
+   100 kHz is 45.7, 37.3 and 49.8 dB at tt, ss_cold and ff_hot, 38.9, 31.2 and
+   45.8 dB at ss_hot, ss_bcs and ff_hot_low. The operating-point term falls
+   to 2.04 mV worst, and the output error at 5 mA to 1.69 mV at tt.
+
+The loop model read out1 alone
+   With this stage 2 the model of the previous edition gave 36.6 dB at tt
+   against 45.7 dB on transistors. The model now carries stage 1 as out1
+   minus mir, its common mode at mir with its own supply path, and stage 2's
+   common-mode gain with a zero, fitted from a block bench that drives out1
+   and mir together. It is within 0.26 dB of the transistors at every corner
+   and crossing.
+
+Share fit ran to an infinite pole
+   At ss_cold and ss_bcs the gate's share of VIN leads in phase below 1 MHz,
+   and a one-pole or a free pole-and-zero fit sent the pole to 1e49 Hz. The
+   share now passes the buffer pole already fitted from stage 2, and only its
+   gain and a zero are fitted, up to 1 MHz.
+
+A singular-matrix warning stopped converged runs
+   At ff_hot and ss_hot the stage-1 block deck prints a singular-matrix
+   warning on its way to an operating point, and then completes gmin
+   stepping. ``model_psrr`` fails a run on that warning only if no completed
+   stepping follows it in the same stream.
+
+Logic flow and run time
+-----------------------
+
+Hold repair ran out of buffers
+   The first flow run stopped at clock-tree synthesis with RSZ-0060. Hold was
+   -0.87 ns on register-to-register paths and 102 buffers left -0.30 ns,
+   because the constraint's 1 ns clock uncertainty applied to hold as well and
+   an ideal 10 ns clock transition was set. Setup now has 1 ns of uncertainty
+   and hold 0.05 ns, no ideal clock transition is set, and every input is
+   driven by a sg13g2_buf_1. Hold then needed one buffer (``fsm_flow``).
+
+Whole-circuit runs took seven minutes each
+   The CI run of the previous edition took 37 minutes on 8 cores, 244 CPU
+   minutes in all, mostly in the decks with the logic. With any code model in
+   a circuit, ngspice lowers the truncation-error tolerance of the whole
+   circuit from 7 to 1 (``set xtrtol`` sets it back). At 7, ``ldo_cal`` at tt
+   and 5 mA took 124 s instead of 435 s with the same output error (2.83 mV)
+   and enable time (57.56 against 57.58 us), but at ss_cold and 5 mA, and on
+   two of six mismatch samples at tt, it stopped with a time step too small
+   at a well pnp of the input pair, also with the trapezoidal rule and with a
+   20 ns step limit (3 also failed at ss_cold). The decks that place the whole
+   regulator keep the tolerance of 1, except ``ldo_cal_ramp``, which
+   integrates by the trapezoidal rule and ran both of its ramps at 7 (175 s
+   instead of 600 s for the slow one, 1.86 mV either way). ``cal_offset``,
+   which has no pnp, runs at 7, and reads its offset 14 us after its gain step
+   instead of 24 us (the lag network settles within about 10 us at tt); one
+   run took 54 s instead of 229 s with the same code and offset left.

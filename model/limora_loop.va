@@ -4,7 +4,7 @@
 module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
     inout vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp;
     electrical vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp;
-    electrical stage1, lag, supply, trial, soft, buffer, gate, cap_top, cap_mid, input_noise;
+    electrical stage1, lag, common, trial, soft, gate, cap_top, cap_mid, input_noise;
 
     // input offset and trim, input-referred
     parameter real vos = 0.0;
@@ -23,10 +23,12 @@ module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
     parameter real tau_cal = 50e-9 from (0:inf);
     parameter real vsharp = 0.5e-3 from (0:inf);
 
-    // loop
+    // loop, stage 1 as out1 minus mir and stage 2 reading that difference
     parameter real a1 = 15.0 from (0:inf);
     parameter real f1 = 6e6 from (0:inf);
     parameter real a2 = 20.0 from (0:inf);
+    parameter real a2_common = 1.4;
+    parameter real fcommon_zero = 1.5e6 from (0:inf);
     parameter real flag_pole = 50e3 from (0:inf);
     parameter real flag_zero = 500e3 from (0:inf);
     parameter real fbuf = 20e6 from (0:inf);
@@ -37,11 +39,14 @@ module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
     parameter real noise_white = 0.0 from [0:inf);
     parameter real noise_flicker = 0.0 from [0:inf);
 
-    // supply paths, through stage 1 referred to its input and through stage 2's vin-referenced load
+    // supply paths, into stage 1's difference referred to its input, into its common mode at mir,
+    // and through stage 2's vin-referenced load onto the gate
     parameter real share_input = 6e-3;
     parameter real fshare_input = 450e3 from (0:inf);
+    parameter real share_common = 0.06;
+    parameter real fshare_common = 10e6 from (0:inf);
     parameter real share = 0.8;
-    parameter real fshare = 5e6 from (0:inf);
+    parameter real fshare_zero = 10e6 from (0:inf);
     parameter real vnom = 1.2 from (0:inf);
 
     // pass device about its operating point
@@ -63,7 +68,7 @@ module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
     parameter real ramp_rate = 25e3 from (0:inf);
 
     real high, b0, b1, b2, b3, b4, is_cal, is_on, is_start;
-    real trim_in, imbalance, error, ratio, drive, ipass, vsg, vds, headroom;
+    real trim_in, imbalance, error, ratio, drive, supply, ipass, vsg, vds, headroom;
 
     analog function real level;
         input v, vdd;
@@ -102,27 +107,30 @@ module limora_loop(vin, ref, vout, en, cal, start, t4, t3, t2, t1, t0, cmp);
         I(input_noise) <+ white_noise(noise_white, "stage1_white");
         I(input_noise) <+ flicker_noise(noise_flicker, 1.0, "stage1_flicker");
 
-        // stage 1 with its supply share and its pole
+        // stage 1's difference with its supply share and its pole
         error = V(soft) + imbalance + half * step + vop - beta * V(vout);
         error = error + share_input * (V(vin) - vnom + ddt(V(vin)) / (`M_TWO_PI * fshare_input));
         error = error + V(input_noise);
         I(stage1) <+ V(stage1) - a1 * error;
         I(stage1) <+ ddt(V(stage1)) / (`M_TWO_PI * f1);
 
-        // stage 2 with the lag network
+        // stage 1's common mode, carried at mir
+        I(common) <+ V(common) - share_common * (V(vin) - vnom);
+        I(common) <+ ddt(V(common)) / (`M_TWO_PI * fshare_common);
+
+        // stage 2 on the difference through the lag network, and on the common mode through its rejection
         I(lag) <+ V(lag) - V(stage1);
         I(lag) <+ ddt(V(lag)) / (`M_TWO_PI * flag_pole);
         ratio = flag_pole / flag_zero;
         drive = a2 * (ratio * V(stage1) + (1 - ratio) * V(lag));
+        drive = drive + a2_common * (V(common) + ddt(V(common)) / (`M_TWO_PI * fcommon_zero));
 
         // share of the supply that stage 2's load puts on the gate
-        I(supply) <+ V(supply) - share * (V(vin) - vnom);
-        I(supply) <+ ddt(V(supply)) / (`M_TWO_PI * fshare);
+        supply = share * (V(vin) - vnom + ddt(V(vin)) / (`M_TWO_PI * fshare_zero));
 
-        // buffer pole, then the supply share onto the gate
-        I(buffer) <+ V(buffer) - (vnom - vsg_op - drive);
-        I(buffer) <+ ddt(V(buffer)) / (`M_TWO_PI * fbuf);
-        V(gate) <+ V(buffer) + V(supply);
+        // both pass the buffer pole onto the gate
+        I(gate) <+ V(gate) - (vnom - vsg_op - drive + supply);
+        I(gate) <+ ddt(V(gate)) / (`M_TWO_PI * fbuf);
 
         // pass device between zero and the limit, off while calibrating or disabled
         vsg = V(vin) - V(gate);
