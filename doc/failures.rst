@@ -275,21 +275,59 @@ Inrush still above 50 mA at ff_hot
    At ff_hot the loop's first turn-on, about 8 us after release, draws a
    61.8 mA burst at both loads, above the steady soft-start current of 35 to
    44 mA, and the limiting flag trips only near 63 mA there (``ldo_cal``).
-   The row stands open.
+   The limit's reference below, which no longer follows the bias current,
+   caps it.
 
 Current-limit reference from a gate-source voltage
    One attempt replaced part of the bias reference with a gate-source voltage
    over rppd. The voltage barely moves over the corners (0.411 V at ss_cold,
    0.376 V at ff_hot), and rppd's spread made the current larger at ff_hot,
    so the limit went from 24.5 mA (ss_cold, 0.7 V) to 75.1 mA (ff_hot, 0 V)
-   (``limit_stability``). The reference is 28 bias units again, and the
-   limit spreads from 28.4 to 93.6 mA.
+   (``limit_stability``). The reference went back to 28 bias units, and the
+   limit spread from 28.4 to 93.6 mA until the reference below.
 
 bias_ok had no hysteresis
    bias_ok fell at VIN of 1.089 V at ss_cold, so a dip to 1.08 V restarted the
    calibration. The headroom replica's sink is now 80 % of the replica current
    until bias_ok rises and 50 % after, and bias_ok rises at 1.071 V and falls
    at 1.000 V at ss_cold (``bias_startup``).
+
+Current limit from the bias current
+   The limit's reference was 28 bias units, and the bias unit spreads 4.99,
+   3.36 and 7.46 uA over tt, ss_cold and ff_hot. The replica also read 1.03
+   to 1.39 times the reference, because the clamp must overcome 7 to 93 uA
+   of the buffer's pull-down through a 2 to 1 mirror whose turn-around PMOS
+   ran out of headroom at ff_hot, so the limit spread from 28.4 to 93.6 mA
+   (``limit_stability``). The reference is now a PMOS gate-source voltage
+   across 45 kOhm of rppd, whose threshold falls where rppd falls, about
+   10 uA at every corner, copied twelve to one. The clamp mirrors the excess
+   four times over through a wider turn-around device. The limit reads 30.7
+   to 44.1 mA, and the ff_hot start-up burst falls from 59.9 to 40.4 mA.
+
+Limiting flag from the excess diode
+   With the new clamp the flag's threshold had to fall to about 0.8 uA, since
+   at ss_cold the clamp carries only 1.5 uA near the gate floor. The excess
+   diode already leaks about 0.2 uA at ff_hot with 16.5 mA in the pass
+   device, so the flag tripped at every soft-start burst and the back-off
+   stalled the start, with the output at 0.53 V at 140 us (``ldo_cal``,
+   ff_hot). The flag now compares a second replica with ten reference units
+   and rises at about five sixths of the reference.
+
+Reference moved off nb cost phase margin
+   With the reference off nb, the margin at tt, 200 mOhm and 5 mA fell from
+   62.6 to 45.1 degrees at an unchanged operating point. The loop gain there
+   stays within 0.5 dB of 0 dB from 1 to 4 MHz, and a 0.4 dB rise moved the
+   last crossing from 3.64 to 3.99 MHz. The old reference's channel coupled
+   sense into nb, and the buffer's pull-down limit then trimmed the gate
+   drive. A 0.25 pF capacitor from sense to nb restores 67.3 degrees
+   (``stability``). MOS capacitance on nb or on the reference diode did not.
+
+Smaller soft-start pump
+   A 40 fF sampling capacitor (a ratio of 0.005) gave 37.9 and 37.6 mA of
+   inrush at tt and ff_hot with enable at 71.5 and 76.7 us, but the ss_cold
+   run then stopped at 52 us with a time step too small at the well pnp even
+   with the trapezoidal rule. The pump stays at 60 fF, and the new limit
+   alone caps the ff_hot burst.
 
 Drawn core
 ----------
