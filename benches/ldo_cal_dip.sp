@@ -8,7 +8,11 @@ ven en_source 0 PWL(0 0 8u 0 8.01u {vdd})
 
 .control
 set num_threads=1
-option reltol=1e-3
+
+* the whole-circuit transient runs at a relative tolerance of 1e-3. at ss_cold gear integration stopped
+* at 133 us, after the dip, with a time step too small at a well pnp, and the trapezoidal rule alone at
+* 83 us. with the trapezoidal rule and a 1e12 ohm shunt at every node the run goes through.
+option reltol=1e-3 method=trap rshunt=1e12
 
 save v(vout) v(vin) v(bias_ok) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(cal_d) v(ready)
 * the supply starts at 0 v, so the run starts from rest instead of an operating point, which fails at ss_cold

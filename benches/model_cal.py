@@ -13,13 +13,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path.cwd()
-STROBE_PERIOD = 1.5e-6
+STROBE_PERIOD = 1.0e-6
 STROBE_DELAY = 0.5e-6
 STROBES = 8
 SWEEPS = ((40e-6, 1e-6), (400e-6, 2e-6))
 SWITCH_RESISTANCE = 250.0
 NOMINAL_STEP = 0.63e-3
-FAILURE = re.compile(r"^error\b|\berror:|doanalyses|aborted|singular|too small|no convergence|transient op|cannot",
+FAILURE = re.compile(r"^error\b|\berror:|doanalyses|aborted|singular|too small|no convergence|transient op failed|cannot",
                      re.IGNORECASE)
 
 
@@ -220,20 +220,42 @@ def balance_crossing(injection, imbalance, differential):
 
 
 def null_input(session, folder, centre):
-    """Sweep the injection at fb about centre, wider once if needed, and return the balance."""
+    """Sweep the injection at fb about centre, then outward in steps if needed, and return the balance."""
     table = Path(folder) / "sweep.txt"
-    for half_width, step in SWEEPS:
+
+    def sweep(start, stop, step):
         session.command("save v(xldo.out1) v(xldo.mir) v(xldo.fb) v(ref)")
-        session.command(f"dc iinject {centre - half_width:.9g} {centre + half_width:.9g} {step:.9g}")
+        session.command(f"dc iinject {start:.9g} {stop:.9g} {step:.9g}")
         session.command("set wr_singlescale")
         session.command("set wr_vecnames")
         session.command(f"wrdata {table} v(xldo.out1)-v(xldo.mir) v(xldo.fb)-v(ref)")
         data = np.loadtxt(table, skiprows=1, ndmin=2)
         if data.shape[1] != 3:
             raise SimulationError(f"{table}: {data.shape[1]} columns, expected 3")
+        return data[np.argsort(data[:, 0])]
+
+    (half_width, step), (reach, outer_step) = SWEEPS
+    data = sweep(centre - half_width, centre + half_width, step)
+    found = balance_crossing(data[:, 0], data[:, 1], data[:, 2])
+    if found is not None:
+        return found
+
+    # the far end of a wide sweep may not converge with a slipped dac, so the sweep walks outward
+    # from the balance side in pieces, each starting where the last one converged
+    if np.all(data[:, 1] > 0):
+        direction = 1.0
+    elif np.all(data[:, 1] < 0):
+        direction = -1.0
+    else:
+        raise SimulationError("the load-node difference changes sign without crossing zero")
+    start = centre + direction * half_width
+    while abs(start - centre) < reach:
+        stop = start + direction * 2 * half_width
+        data = sweep(start, stop, direction * outer_step)
         found = balance_crossing(data[:, 0], data[:, 1], data[:, 2])
         if found is not None:
             return found
+        start = stop
     raise SimulationError("the load nodes do not balance within the injection sweeps")
 
 

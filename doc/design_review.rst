@@ -160,14 +160,14 @@ the row says extracted.
      - Regulating needs out1 minus mir of -20.9 mV to +10.8 mV, which
        calibration cannot see, up to 3.9 mV at the output.
      - major
-     - ``op_window`` prints the term from both states' out1 minus mir, each referred to the input by its own gain, times 1/beta. Stage 2 shares the mirror's length and current density. It is 0.4 to 2.5 mV.
-     - ``op_window`` row operating_point_term (at most 4 mV) at every corner and both loads. At the crossings it reaches 5.9 mV (ss_hot), listed in ``signoff/pending``. ``cal_offset`` residual under mismatch at every corner. ``make mismatch`` runs the whole circuit on 6 samples at ss_cold and ff_hot; it has not been run yet, and the term under mismatch stands open in ``signoff/pending``.
+     - ``op_window`` prints the term from both states' out1 minus mir, each referred to the input by its own gain, times 1/beta. Stage 2 shares the mirror's length and current density. It is 0.08 to 2.04 mV.
+     - ``op_window`` row operating_point_term (at most 4 mV) at every corner and both loads. Since stage 2 reads out1 against mir it is at most 2.2 mV at the crossings too. ``cal_offset`` residual under mismatch at every corner. ``make mismatch`` runs the whole circuit on 6 samples at ss_cold and ff_hot; it has not been run on this edition's circuit, and the term under mismatch stands open in ``signoff/pending``.
    * - 10
      - Removing the gain resistor for good would leave the lag doublet
        unchecked and the margin at 0.05 mA near 43 degrees.
      - critical
      - The resistor stays in the loop and is opened only while cal is high.
-     - ``stability`` row phase_margin at every corner, 0.05, 0.5 and 5 mA, 20 and 200 mOhm (worst 52.7 degrees). At the ff_cold crossing with 200 mOhm and 5 mA it is 8.6 degrees, listed in ``signoff/pending``.
+     - ``stability`` row phase_margin at every corner, 0.05, 0.5 and 5 mA, 20 and 200 mOhm (worst 51.1 degrees). At the ff_cold crossing with 200 mOhm and 5 mA it is 12.2 degrees, listed in ``signoff/pending``.
    * - 11
      - The body drive used 36 to 72 mV of forward bias and bought about 10 %
        more gm per microampere. Documents said the forward bias adds to the
@@ -194,14 +194,19 @@ the row says extracted.
        inrush could not both be met.
      - major
      - A soft start sets the output's slope from the clock: a charge-sharing pump (a capacitor ratio of about 0.0075 per clock) drives a third input device on the reference side, so the lower of the ramp and REF sets the target. The limit's reference is 28 bias units, above the soft start's current at ss_cold. One attempt at a reference that spreads less is recorded in the failure notes.
-     - ``ldo_cal`` rows inrush and enable_time. ``limit_stability`` rows limit_window and limit_phase_margin. inrush (61.8 mA at ff_hot) and limit_window (28.4 to 93.6 mA) stand open in ``signoff/pending``.
+     - ``ldo_cal`` rows inrush and enable_time. ``limit_stability`` rows limit_window and limit_phase_margin. With the limit's reference from a gate-source voltage over rppd (failure notes), the limit reads 30.9 to 44.1 mA and the inrush 32.1 to 40.1 mA at every corner.
    * - 15
      - The loop model would miss the supply path through stage 2's
        VIN-referenced load.
      - major
-     - Not built yet. The loop model, with that path, stands in
-       ``signoff/pending``.
-     - none yet
+     - The model carries stage 2's share of VIN at the pass gate as a gain
+       that passes the buffer's pole, with a zero, fitted at each corner from
+       a block bench of stage 2, the buffer and the pass device. Without it
+       the model is 7.6, 3.8 and 11.0 dB off at tt, ss_cold and ff_hot (figure
+       psrr_100k_no_share_db). Two more paths were found while fitting, and
+       are carried too (findings 22 and 23).
+     - ``model_psrr`` row model_psrr at every corner: the model is within
+       0.15, 0.08 and 0.19 dB of the transistors at 100 kHz.
    * - 16
      - Split self-cascode stacks do not merge in LVS.
      - minor
@@ -249,3 +254,86 @@ mirror now keeps at least 102 mV of saturation margin. out2 keeps 27 mV above
 its floor at ss_cold and 5 mA, against the 50 mV asked for, and that row
 stands open. The trim step is measured with the DAC's outputs at the
 load-node voltages of a regulating amplifier copy in the same deck.
+
+Review of the loop model and the logic
+--------------------------------------
+
+The loop model, the logic's bench and flow, and the crossings were read
+together, and each finding below was checked with a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 22
+     - A model whose supply enters only through stage 2 and the pass device
+       gave 53.3 dB of PSRR at 100 kHz at tt, against 37.7 dB on
+       transistors: stage 1's load nodes move with VIN by about 6 mV/V
+       referred to its input.
+     - major
+     - The model carries stage 1's supply path referred to its input, with a
+       zero, fitted from the stage-1 block bench with VIN driven.
+     - ``model_psrr`` row model_psrr at every corner.
+   * - 23
+     - At the crossings PSRR at 100 kHz was 26.0 dB (ss_hot), 23.6 dB
+       (ss_bcs) and 29.9 dB (ff_hot_low): at 1.14 V the tail source moves
+       both load nodes with VIN, and the ground-referenced stage 2 amplified
+       that common mode. The loop model showed that no loop gain mends it.
+     - major
+     - Stage 2's load mirrors a sense device on mir, so stage 2 amplifies
+       out1 against mir, and the lag capacitor returns to mir. The model
+       carries stage 1's common mode and stage 2's common-mode gain.
+     - ``psrr`` row psrr_100k at every corner (37.3 to 49.8 dB) and ``make
+       crossings`` (31.2 to 49.9 dB at the crossings); ``stability`` at every
+       corner; ``model_psrr``.
+   * - 24
+     - ``model_cal``'s block benches drew other devices than the
+       whole-circuit benches of the same seed, since the kit draws mismatch
+       per device in netlist order, so the model's and the transistors'
+       output errors could not be compared draw by draw.
+     - major
+     - ``model_cal`` measures each draw in place, in a deck that places the
+       regulator exactly as the whole-circuit benches do, with the logic
+       replaced by sources, which draw nothing.
+     - ``model_cal`` row model_vout_error (30 draws at tt). On draws 1 to 6
+       the model's trim code equals ``ldo_cal``'s, and the output errors
+       differ by 0.016 to 0.026 mV.
+   * - 25
+     - The trim DAC slips first tried (bit 4's steering switches swapped,
+       bit 4's lower devices at 2 um length) would not move the model's
+       output error past 12 mV, so a fault planted that way would pass
+       unseen.
+     - minor
+     - The planted slip draws bit 4's lower devices at the cascode's 128 um
+       width. The block measurement reads bit 4 at 4.7 times its weight.
+     - [[fault]] trim_dac_bit4_width, caught by row model_vout_error on every
+       draw.
+   * - 26
+     - ready rises after the release count even when the output never
+       arrives (output shorted to 0.2 V), since release ends only on its
+       count.
+     - minor
+     - As planned: ready marks the end of the start-up sequence, not
+       regulation. The datasheet says so.
+     - ``fsm_bench`` case "no arrival, output shorted by 5 Ohm".
+   * - 27
+     - ``ea_ac``'s operating point did not converge with the extracted core
+       at ss_hot and ff_cold.
+     - minor
+     - A 1e12 Ohm shunt at every node, as in ``op_window``. At ss_hot the
+       stage-1 transconductance then reads 0.195 mS against the project's
+       0.2 mS, listed in ``signoff/pending``.
+     - ``make crossings``, ``ea_ac``.
+   * - 28
+     - The CI run took 37 minutes on 8 cores, over the 30 minutes asked for.
+     - minor
+     - ``cal_offset`` and ``ldo_cal_ramp`` run at the analog truncation-error
+       tolerance that the code models' presence lowers, and ``cal_offset``
+       reads its offset sooner. The other whole-circuit decks keep the lower
+       tolerance, at which they do not stop.
+     - ``.ci/run`` on a clean clone: @CITIME@.

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet curves from the run folders of a sign-off run.
 
-Writes doc/plots/startup.png, load_step.png, loop_gain.png, psrr.png and noise.png
-from the typical-corner runs of ldo_cal, load_step, stability, psrr and noise. The folder names
+Writes doc/plots/startup.png, load_step.png and loop_gain.png from the
+typical-corner runs of ldo_cal, load_step and stability. The folder names
 follow signoff's spec/BENCH/RUN layout under the given run root.
 """
 import argparse
@@ -69,7 +69,7 @@ def load_step(root, out):
     axis.plot(data[:, 0] * 1e6, data[:, 1] * 1e3)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout (mV)")
-    axis.set_title("Load step 0.5 to 5 mA in 1 us, tt, 20 mOhm (ea_core extracted)")
+    axis.set_title("Load step 0.5 to 5 mA in 1 us, tt, 20 mOhm (extracted)")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "load_step.png", dpi=90)
@@ -98,37 +98,13 @@ def loop_gain(root, out):
     figure.savefig(out / "loop_gain.png", dpi=90)
 
 
-def psrr(root, out):
-    _, data = read_table(find(root, "psrr", "tt") / "psrr.txt", ("frequency", None, None))
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.semilogx(data[:, 0], -20 * np.log10(np.abs(data[:, 1] + 1j * data[:, 2])))
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    axis.set_title("Supply rejection at 5 mA, tt (ea_core extracted)")
-    axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(out / "psrr.png", dpi=90)
-
-
-def noise(root, out):
-    _, data = read_table(find(root, "noise", "tt") / "noise.txt", ("frequency", None))
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.loglog(data[:, 0], data[:, 1] * 1e9)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/sqrt(Hz))")
-    axis.set_title("Output noise density at 5 mA, tt (ea_core extracted, .noise)")
-    axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(out / "noise.png", dpi=90)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("root", type=Path, help="signoff's folder for the configuration, e.g. build/signoff/limora")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    for plot in (startup, load_step, loop_gain, psrr, noise):
+    for plot in (startup, load_step, loop_gain):
         plot(args.root, args.out)
 
 

@@ -23,40 +23,50 @@ in its load.
 
 ## Results
 
-Figures from `signoff run signoff/limora.toml`, with ea_core simulated from
-its drawn layout (Magic's extraction, capacitance only) and every other block
-from its schematic with estimated wire loads. The worst value over the three
-corners and the listed loads and ESRs is given, from the bench named.
+The datasheet (`doc/datasheet.rst`) gives each figure with its run and view.
+The table below follows it: the worst value over the corners tt, ss_cold and
+ff_hot and the points each bench runs, from the CI run of `signoff run
+signoff/limora.toml`, in which ea_core is simulated from its drawn layout
+(Magic's extraction, capacitance only) and every other block from its
+schematic with estimated wire loads. Rows marked model come from the
+Verilog-A loop model.
 
 | Row of the specification | Limit | Worst | Case | Bench |
 |---|---|---|---|---|
-| Output error after calibration | 12 mV max | 3.15 mV | ss_cold, 5 mA | ldo_cal |
-| Output error, 6 mismatch samples | 12 mV max | 4.63 mV | tt, 5 mA | ldo_cal |
-| Enable to output within 1 % | 100 us max | 61.4 us | ss_cold, 5 mA | ldo_cal |
-| Quiescent current | 200 uA max | 151 uA | tt, 0.05 mA | ldo_cal |
-| Output noise, 10 Hz to 100 kHz | 35 uVrms max | 26.4 uVrms | ff_hot, 5 mA | noise |
-| PSRR at 100 kHz | 30 dB min | 30.7 dB | ss_cold, 5 mA | psrr |
-| Phase margin | 50 deg min | 52.7 deg | ss_cold, 20 mOhm, 0.5 mA | stability |
-| Undershoot, 0.5 to 5 mA step | 10 mV max | 1.86 mV | ff_hot, 20 mOhm | load_step |
+| Output error after calibration | 12 mV max | 2.13 mV | ss_cold iload=5m | ldo_cal |
+| Output error, 6 mismatch samples at tt | 12 mV max | 1.96 mV | tt iload=5m sample 2 | ldo_cal |
+| Output error, 30 mismatch draws at tt (model) | 12 mV max | 2.64 mV | tt sample 25 | model_cal |
+| Enable to output within 1 % | 100 us max | 87.0 us | ff_hot iload=5m | ldo_cal |
+| Quiescent current at 0.05 mA | 200 uA max | 174 uA | tt iload=50u | ldo_cal |
+| Output noise, 10 Hz to 100 kHz | 35 uVrms max | 26.7 uVrms | ff_hot | noise |
+| PSRR at 100 kHz | 30 dB min | 37.3 dB | ss_cold | psrr |
+| Model PSRR against transistors (model) | 3 dB max | 0.187 dB | ff_hot | model_psrr |
+| Phase margin, every crossing | 50 deg min | 51.1 deg | ss_cold esr=20m iload=500u | stability |
+| Undershoot, 0.5 to 5 mA step | 10 mV max | 1.70 mV | ff_hot esr=20m | load_step |
 | Bias start-up | 10 us max | 3.44 us | ss_cold | bias_startup |
-| Noise stretch | 20 uVrms max | 26.4 uVrms, missed | ff_hot | noise |
-| PSRR at 1 MHz stretch | 20 dB min | 31.9 dB | tt | psrr |
+| Peak input current at start-up | 50 mA max | 40.1 mA | ff_hot iload=5m | ldo_cal |
+| Current limit | 30 to 50 mA | 30.9 to 44.1 mA | ss_cold vhold=0.7; ff_hot vhold=0 | limit_stability |
+| Noise stretch | 20 uVrms max | 26.7 uVrms, missed | ff_hot | noise |
+| PSRR at 1 MHz stretch | 20 dB min | 33.8 dB | tt | psrr |
+| Logic bench failures | 0 | 0 of 26 cases | | fsm_bench |
 | Reset test of the logic | 0 unknown | 0 | | fsm_reset |
+| Route violations of the logic | 0 | 0 | | fsm_flow |
+| Worst slack of the logic, slow and fast | 0 ns min | 0.133 ns | hold, fast corner | fsm_flow |
 
 `signoff run signoff/ea_core.toml` signs off the drawn core alone: the kit's
 KLayout DRC, LVS, the kit's own LVS, the project's rule measurement, and the
-noise row on the extracted netlist (26.5 uVrms worst, at ff_hot).
+noise row on the extracted netlist.
 
-Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending` with their reasons. `doc/datasheet.rst` has the block
-figures, and `doc/design_review.rst` the review findings with the runs that
+Rows that are not met yet are listed in `signoff/pending` with their reasons,
+and `doc/design_review.rst` gives the review findings with the runs that
 cover them.
 
 ## Set-up and use
 
 Two commands, on a machine with the chip tools (ngspice 45, Icarus Verilog,
-KLayout with the kit's Python, Magic, netgen, the IHP SG13G2 kit under
-`PDK_ROOT` and the `signoff` command). The Python packages go into a virtual
+OpenVAF, Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, KLayout with the
+kit's Python, Magic, netgen, the IHP SG13G2 kit under `PDK_ROOT` and the
+`signoff` command). The Python packages go into a virtual
 environment under `build/`:
 
 ```
@@ -70,7 +80,9 @@ draws ea_core into `build/gds/`. Runs too long for CI, whose results are in the
 datasheet: `make crossings` (each block's shortest bench at the crossings of
 the ranges), `make offsets` (offset before and after trim over 30 draws at
 tt), `make mismatch` (the whole circuit on 6 samples at ss_cold and ff_hot)
-and `make noise-breakdown`.
+`make noise-breakdown`, `make body-drive` (gm per microampere with and
+without the body drive) and `make model-plots` (the model's PSRR and noise
+curves beside the transistors').
 
 ## Sign-off
 
@@ -86,7 +98,9 @@ the verdict is SIGNOFF OPEN.
 |---|---|
 | spice/ | one hand-written subcircuit a block, and `ldo.spice`, the level above |
 | rtl/ | the calibration FSM in SystemVerilog, and its co-simulation wrapper |
-| benches/ | ngspice decks, their post scripts, and the reset test |
+| model/ | the Verilog-A loop model, compiled by OpenVAF into build/model |
+| flow/ | the OpenROAD flow script of the calibration FSM, its constraints and settings |
+| benches/ | ngspice decks, their post scripts, the model's and the logic's command benches, and the reset test |
 | limora/ | the measurement code: noise integration, PSRR, settling, loop gain |
 | layout/ | the gdstk script of ea_core, the kit LVS bench and the rule measurement |
 | crossings/ | the configuration of the crossing corners, run by `make crossings` |
