@@ -200,6 +200,11 @@ def corner_frequency(frequency, magnitude, level):
     return frequency[below[0]]
 
 
+def supply_and_enable(vdd):
+    return [f"vin vin 0 {vdd:g} ac 0", "vref ref_source 0 0.5", "rref ref_source ref 10k",
+            f"ven en_source 0 {vdd:g}", "ren en_source en 1k", "xbuf_en en_b en vin 0 sg13g2_buf_1"]
+
+
 def digital_sources(vdd, code):
     return [f"vt{k} t{k} 0 {vdd * ((code >> k) & 1):g}" for k in range(5)]
 
@@ -207,12 +212,7 @@ def digital_sources(vdd, code):
 def stage1_deck(include, op, vdd, code):
     return "\n".join([
         "stage 1 with the divider, loaded as in regulation", include,
-        f"vin vin 0 {vdd:g} ac 0",
-        "vref ref_source 0 0.5",
-        "rref ref_source ref 10k",
-        f"ven en_source 0 {vdd:g}",
-        "ren en_source en 1k",
-        "xbuf_en en_b en vin 0 sg13g2_buf_1",
+        *supply_and_enable(vdd),
         "vcal cal 0 0",
         "vclk clk 0 0",
         "vlimiting limiting 0 0",
@@ -269,12 +269,7 @@ def stage2_deck(include, op, vdd):
     vout = op["op_vout"]
     return "\n".join([
         "stage 2, gate buffer and pass device, loaded as in regulation", include,
-        f"vin vin 0 {vdd:g} ac 0",
-        "vref ref_source 0 0.5",
-        "rref ref_source ref 10k",
-        f"ven en_source 0 {vdd:g}",
-        "ren en_source en 1k",
-        "xbuf_en en_b en vin 0 sg13g2_buf_1",
+        *supply_and_enable(vdd),
         "vcal cal 0 0",
         "xbias vin 0 en_b ref pb nb bias_ok bias",
         "xstage2 vin 0 pb out1 out2 cal mir ea_stage2",
