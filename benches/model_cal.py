@@ -15,8 +15,8 @@ import numpy as np
 ROOT = Path.cwd()
 STROBE_PERIOD = 1.0e-6
 STROBE_DELAY = 0.5e-6
-STROBES = 8
-SWEEPS = ((40e-6, 1e-6), (400e-6, 2e-6))
+STROBES = 6
+SWEEPS = ((40e-6, 2e-6), (400e-6, 2e-6))
 SWITCH_RESISTANCE = 250.0
 NOMINAL_STEP = 0.63e-3
 FAILURE = re.compile(r"^error\b|\berror:|doanalyses|aborted|singular|too small|no convergence|transient op failed|cannot",

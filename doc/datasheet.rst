@@ -94,9 +94,9 @@ spans the points run at tt.
 Parameter                                    Min      Typ           Max      Limit       Bench, view
 ============================================ ======== ============= ======== =========== ===========================
 Output error after calibration (mV)          0.731    0.731-1.69    2.13     12 max      ldo_cal, extracted
-Same, 6 mismatch samples at tt, 5 mA (mV)    0.678    0.678-1.96    1.96     12 max      ldo_cal, extracted
-Same, 30 mismatch draws at tt, 5 mA (mV)     0.456    0.456-2.64    2.64     12 max      model_cal, model
-Output drift over the last 10 us (mV)        0.0002   0.0002-0.0002 0.0119   0.25 max    ldo_cal, extracted
+Same, 6 mismatch samples at tt, 5 mA (mV)    0.678    -             1.96     12 max      ldo_cal, extracted
+Same, 30 mismatch draws at tt, 5 mA (mV)     0.456    -             2.64     12 max      model_cal, model
+Output drift over the last 10 us (mV)        0.0002   0.0002        0.0119   0.25 max    ldo_cal, extracted
 Enable to within 1 % (us)                    57.9     59.0-62.2     87.0     100 max     ldo_cal, extracted
 Quiescent current at tt, 0.05 mA (uA)        174      174           174      200 max     ldo_cal, extracted
 Output noise, 10 Hz to 100 kHz (uVrms)       22.8     24.9          26.7     35 max      noise, extracted
@@ -108,10 +108,10 @@ Undershoot, 0.5 to 5 mA in 1 us (mV)         1.22     1.22-1.35     1.70     10 
 Bias start-up after enable (us)              3.05     3.19          3.44     10 max      bias_startup, extracted
 bias_ok rises at VIN (V)                     1.06     1.07          1.07     1.11 max    bias_startup, extracted
 bias_ok hysteresis (mV)                      70.9     113           158      50 min      bias_startup, extracted
-Peak input current at start-up (mA)          32.1     39.7-39.7     40.1     50 max      ldo_cal, extracted
+Peak input current at start-up (mA)          32.1     39.7          40.1     50 max      ldo_cal, extracted
 Current limit, vout at 0 and 0.7 V (mA)      30.9     38.7-43.5     44.1     30 to 50    limit_stability, extracted
 Output peak leaving the limit (V)            0.847    0.848         0.848    0.8585 max  ldo_limit_exit, extracted
-Error after a supply ramp, tt (mV)           0.73     0.73-0.731    0.731    12 max      ldo_cal_ramp, extracted
+Error after a supply ramp, tt (mV)           0.730    0.730-0.731   0.731    12 max      ldo_cal_ramp, extracted
 Error after an en glitch, tt (mV)            0.732    0.732         0.732    12 max      ldo_cal_glitch, extracted
 Recovery from a 1.08 V dip, ss_cold (us)     n/a      n/a           n/a      10 max      ldo_cal_dip, extracted
 ============================================ ======== ============= ======== =========== ===========================
