@@ -87,7 +87,8 @@ Electrical characteristics
 
 Minimum, typical (tt) and maximum over the corners tt, ss_cold and ff_hot,
 and over the loads, ESRs and other points that each bench runs, from the CI
-run of ``signoff run signoff/limora.toml``. A typical value with two figures
+run of ``signoff run signoff/limora.toml`` (``.ci/run`` on a clean clone of
+this edition). A typical value with two figures
 spans the points run at tt.
 
 ============================================ ======== ============= ======== =========== ===========================
@@ -95,7 +96,7 @@ Parameter                                    Min      Typ           Max      Lim
 ============================================ ======== ============= ======== =========== ===========================
 Output error after calibration (mV)          0.731    0.731-1.69    2.13     12 max      ldo_cal, extracted
 Same, 6 mismatch samples at tt, 5 mA (mV)    0.678    -             1.96     12 max      ldo_cal, extracted
-Same, 30 mismatch draws at tt, 5 mA (mV)     0.456    -             2.64     12 max      model_cal, model
+Same, 30 mismatch draws at tt, 5 mA (mV)     0.458    -             2.47     12 max      model_cal, model
 Output drift over the last 10 us (mV)        0.0002   0.0002        0.0119   0.25 max    ldo_cal, extracted
 Enable to within 1 % (us)                    57.9     59.0-62.2     87.0     100 max     ldo_cal, extracted
 Quiescent current at tt, 0.05 mA (uA)        174      174           174      200 max     ldo_cal, extracted
@@ -113,7 +114,7 @@ Current limit, vout at 0 and 0.7 V (mA)      30.9     38.7-43.5     44.1     30 
 Output peak leaving the limit (V)            0.847    0.848         0.848    0.8585 max  ldo_limit_exit, extracted
 Error after a supply ramp, tt (mV)           0.730    0.730-0.731   0.731    12 max      ldo_cal_ramp, extracted
 Error after an en glitch, tt (mV)            0.732    0.732         0.732    12 max      ldo_cal_glitch, extracted
-Recovery from a 1.08 V dip, ss_cold (us)     n/a      n/a           n/a      10 max      ldo_cal_dip, extracted
+Recovery from a 1.08 V dip, ss_cold (us)     0        -             0        10 max      ldo_cal_dip, extracted
 ============================================ ======== ============= ======== =========== ===========================
 
 The worst output error after calibration is at ss_cold and 5 mA. Over the
@@ -176,8 +177,9 @@ ff_hot       1.061 V             0.903 V              3.05 us
 
 The start-up time is the worst of four bias copies, enabled after a slow
 (1 ms) and a fast (10 us) VIN ramp and part-way up each. At ss_cold and 5 mA a
-dip of VIN to 1.08 V for 1 us keeps bias_ok high, keeps the code, and leaves
-the output inside the 1 % band.
+dip of VIN to 1.08 V for 1 us keeps bias_ok high, keeps the code, starts no
+new calibration, and leaves the output inside the 1 % band, 4.65 mV below
+its level before the dip at the lowest (``ldo_cal_dip``, CI run).
 
 ==================== ======================= ==============================================
 Phase                Cycles at 2 MHz         Action
@@ -297,15 +299,15 @@ section), so the two can be compared draw by draw:
 ===== ============= ============== =========== ================ =============
 Draw  Drawn offset  Code, ldo_cal  Code, model Error, ldo_cal   Error, model
 ===== ============= ============== =========== ================ =============
-1     +0.72 mV      15             15          1.071 mV         1.045 mV
-2     +1.67 mV      12             12          1.960 mV         1.942 mV
+1     +0.72 mV      15             15          1.071 mV         1.044 mV
+2     +1.67 mV      12             12          1.960 mV         1.941 mV
 3     -0.42 mV      16             16          1.201 mV         1.185 mV
 4     -0.18 mV      16             16          1.413 mV         1.397 mV
 5     +0.12 mV      16             16          0.678 mV         0.663 mV
-6     +2.67 mV      11             11          1.941 mV         1.925 mV
+6     +2.67 mV      11             11          1.941 mV         1.926 mV
 ===== ============= ============== =========== ================ =============
 
-The codes agree on every draw, and the model reads 0.016 to 0.026 mV below
+The codes agree on every draw, and the model reads 0.015 to 0.026 mV below
 the transistors. ``make mismatch`` runs ``ldo_cal`` on six samples at
 ss_cold and at ff_hot. It was not run on this edition's circuit, so no
 figure is given for those corners, and the row stands in
@@ -396,10 +398,10 @@ Input noise, white (nV/rtHz)         24.7      22.8      26.7
 
 ``model_cal`` ran on 30 fixed-seed draws at tt and 5 mA (CI run). The drawn
 input offset spans -1.39 to +2.67 mV (sigma 0.97 mV), the codes 11 to 18,
-and the model's output error after calibration 0.46 to 2.64 mV (mean
-1.58 mV), against the specification's 12 mV. Each draw prints its trim step
+and the model's output error after calibration 0.46 to 2.47 mV (mean
+1.54 mV), against the specification's 12 mV. Each draw prints its trim step
 (0.63 mV at draw 1), each bit's weight in steps, the calibration gain (43.0),
-the comparator's offset (-13.5 mV at the load nodes at draw 1, 0.31 mV at
+the comparator's offset (-16.3 mV at the load nodes at draw 1, 0.38 mV at
 the input), the divider ratio and the shift from calibration to regulation
 (-0.58 mV at the input at draw 1).
 

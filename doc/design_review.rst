@@ -302,7 +302,7 @@ together, and each finding below was checked with a run.
        replaced by sources, which draw nothing.
      - ``model_cal`` row model_vout_error (30 draws at tt). On draws 1 to 6
        the model's trim code equals ``ldo_cal``'s, and the output errors
-       differ by 0.016 to 0.026 mV.
+       differ by 0.015 to 0.026 mV.
    * - 25
      - The trim DAC slips first tried (bit 4's steering switches swapped,
        bit 4's lower devices at 2 um length) would not move the model's
@@ -335,5 +335,7 @@ together, and each finding below was checked with a run.
      - ``cal_offset`` and ``ldo_cal_ramp`` run at the analog truncation-error
        tolerance that the code models' presence lowers, and ``cal_offset``
        reads its offset sooner. The other whole-circuit decks keep the lower
-       tolerance, at which they do not stop.
-     - ``.ci/run`` on a clean clone: @CITIME@.
+       tolerance, at which they do not stop. ``trim_dac`` and ``ea_ac`` have a
+       node shunt for their operating points, and ``model_cal`` reads its
+       balance and its comparator in fewer points.
+     - ``.ci/run`` on a clean clone: 30.0 minutes wall (30 min 1 s, one second over the aim) on 8 cores, 192 CPU minutes, exit 0.

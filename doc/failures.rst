@@ -536,3 +536,30 @@ Whole-circuit runs took seven minutes each
    which has no pnp, runs at 7, and reads its offset 14 us after its gain step
    instead of 24 us (the lag network settles within about 10 us at tt); one
    run took 54 s instead of 229 s with the same code and offset left.
+
+Dip deck stopped at ss_cold
+   With the stage 2 and current limit of this edition, ``ldo_cal_dip`` at
+   ss_cold stopped 17 us after the dip with a time step too small at a well
+   pnp, by gear integration, and at 83 us by the trapezoidal rule alone. The
+   deck integrates by the trapezoidal rule with a 1e12 Ohm shunt at every
+   node, and the dip keeps the code with the output 4.65 mV low at most.
+
+A faulted draw stopped model_cal's wide sweep
+   With the slipped trim DAC planted, one of 30 draws needed the wide
+   injection sweep, whose far end (400 uA at fb) did not converge, so the row
+   erred instead of failing and the fault was not caught. The wide sweep now
+   walks outward from the balance side in 80 uA pieces, each starting where
+   the last one converged, and every draw of the fault misses at 30.9 to
+   36.8 mV.
+
+CI ran over 30 minutes
+   With the faults above fixed, ``.ci/run`` on a clean clone took 31.0
+   minutes on 8 cores (190 CPU minutes): 21.8 minutes of rows, the longest
+   project transients starting only after the specification's rows, and
+   8.8 minutes of faults, in which the trim DAC fault reruns ``model_cal``
+   on 30 draws two at a time. ``model_cal`` then read its balance on a 2 uA
+   grid instead of 1 uA and its comparator over six strobes instead of
+   eight, with the same codes and output errors to within 0.001 mV on six
+   draws, which brought a draw from about 31 s to 20 s. The next clean-clone
+   run took 30 minutes and 1 second (22.4 minutes of rows, 7.2 of faults),
+   one second over the aim.

@@ -74,6 +74,11 @@ make demo     # installs the Python packages, builds the logic, runs the whole c
 make check    # the tests: pytest, the layout, then signoff run on every configuration; what .ci/run calls
 ```
 
+On 8 cores `.ci/run` on a clean clone took 30 minutes and 1 second for this
+edition (192 CPU minutes), ending SIGNOFF PASS for ea_core and SIGNOFF OPEN
+for the regulator, whose one open row of the specification stands in
+`signoff/pending`.
+
 `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, and
 `make gmid` writes the gm/ID tables that the sizes come from. `make layout`
 draws ea_core into `build/gds/`. Runs too long for CI, whose results are in the
