@@ -553,13 +553,15 @@ interleaved 38.5 um rppd segments each, with the gain resistor's five
 segments beside them. Every row has dummies at both ends, and a substrate tie
 ring surrounds the core.
 
-``signoff run signoff/ea_core.toml`` gives zero errors in the kit's KLayout
+``signoff run signoff/ea_core.toml`` (CI run) gives zero errors in the kit's KLayout
 DRC, an LVS match between Magic's extraction and the schematic, a match in the
 kit's own KLayout LVS (row kit_lvs_match), the worst distance from N+ outside
 a well to a substrate tie of 5.4 um against 20 um (LU.b, measured by
 ``layout/rules.py``), no space beside a wide line under the kit's wide-line
-rule, and the locked noise row on the extracted netlist: 24.8, 22.9 and
-26.5 uVrms at tt, ss_cold and ff_hot. Extraction adds 826 fF of wiring.
+rule, and the locked rows on the extracted netlist: output noise of 24.9,
+22.8 and 26.7 uVrms and PSRR at 100 kHz of 45.7, 37.3 and 49.8 dB at tt,
+ss_cold and ff_hot. Extraction adds 826 fF of wiring (figure from the
+previous edition's extraction, whose core is unchanged).
 
 .. figure:: plots/ea_core_layout.png
 

@@ -537,6 +537,14 @@ Whole-circuit runs took seven minutes each
    instead of 24 us (the lag network settles within about 10 us at tt); one
    run took 54 s instead of 229 s with the same code and offset left.
 
+Operating points of the extracted core stalled in two block decks
+   ``ea_ac`` did not converge at ss_hot and ff_cold with the extracted core
+   and was stopped after 13 minutes (``make crossings``), and ``trim_dac``
+   spent 237 s at tt on its 64 operating points. Both now put a 1e12 Ohm
+   shunt at every node, as ``op_window`` does: ``ea_ac`` converges at every
+   crossing in seconds, and ``trim_dac`` at tt takes 16 s with the same unit
+   current (78.885 nA) and step error.
+
 Dip deck stopped at ss_cold
    With the stage 2 and current limit of this edition, ``ldo_cal_dip`` at
    ss_cold stopped 17 us after the dip with a time step too small at a well
