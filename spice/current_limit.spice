@@ -13,10 +13,6 @@ xvt_res vin vt_gate vss rppd w=2e-6 l=346e-6 b=0 ; 45 kohm, 10 ua
 xvt_follow ref_diode vt_drain vt_gate vin sg13_lv_pmos w=20u l=0.5u ng=2 ; passes the resistor current
 xref_diode ref_diode ref_diode vss vss sg13_lv_nmos w=2u l=2u ng=1 ; one reference unit
 xref sense ref_diode vss vss sg13_lv_nmos w=24u l=2u ng=12 ; twelve units, about 120 ua
-* sense drives nb through a small capacitor, so the buffer's pull-down limit trims the gate drive at a few
-* mhz and the loop gain stays under 0 db on the 200 mohm esr plateau near 4 mhz
-xcouple sense nb cap_cmim w=13e-6 l=13e-6 ; 0.25 pf, without it 45 deg at tt, 200 mohm and 5 ma
-
 * excess replica current
 * l=1u diode takes only the replica current above the reference
 xdio sense sense vss vss sg13_lv_nmos w=2u l=1u ng=1 ; short, so sense stays low in limit
