@@ -20,7 +20,7 @@ xr16 l8 l9 vss rppd w=2e-6 l=19.2e-6 b=0
 xr17 l9 vss vss rppd w=2e-6 l=19.2e-6 b=0
 
 * feedforward capacitor
-* about 10/7 of the input pair's capacitance on fb, so the divider stays flat near 5 mhz instead of
+* about 10/7 of the input pair's capacitance on fb, so the divider stays nearly flat to 5 mhz instead of
 * forming a pole with its 10 kohm
 xcff vout tap cap_cmim w=50e-6 l=50e-6 ; 3.75 pf
 .ends divider

@@ -9,7 +9,7 @@ xinvp calb cal vin vin sg13_lv_pmos w=1u l=0.13u ; logic inverter
 xsrc gate pb vin vin sg13_lv_pmos w=24u l=2u ng=12 ; twelve bias units for 60 uA
 
 * follower with its body on its source
-xfol drain in gate gate sg13_lv_pmos w=300u l=0.5u ng=30 ; w/l 600 in 10 um fingers, which have the lower threshold, holds out2 50 mv over its floor at ss_cold
+xfol drain in gate gate sg13_lv_pmos w=300u l=0.5u ng=30 ; w/l 600 in 10 um fingers, which have the lower threshold, holds out2 80 mv over its floor at ss_cold and 5 ma
 
 * drain switch opens during calibration
 xsw drain calb limited vss sg13_lv_nmos w=10u l=0.13u ng=2 ; tens of mV at 120 uA
