@@ -1,9 +1,3 @@
-"""Calibration of one mismatch draw by the loop model, from in-place block measurements.
-
-The regulator is instantiated exactly as in the whole-circuit benches, with the logic replaced by
-sources, so that the kit's per-instance mismatch draws land on the same devices for the same seed.
-"""
-
 import os
 import re
 import subprocess
@@ -12,64 +6,28 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from limora import MeasurementError  # noqa: E402
+from limora import loop  # noqa: E402
+from limora.loop import bits  # noqa: E402
+
 STROBE_PERIOD = 1.0e-6
-STROBE_DELAY = 0.5e-6
+STROBE_DELAY = 0.25e-6
 STROBES = 6
-SWEEPS = ((40e-6, 2e-6), (400e-6, 2e-6))
-SWITCH_RESISTANCE = 250.0
+COARSE_TOLERANCE = 1e-3
+FINE_TOLERANCE = 1e-4
+SWEEPS = ((40e-6, 4e-6), (400e-6, 4e-6))
+SELECTED = (0, 1, 2, 4, 8)
+NULL_WINDOW = (40e-6, 16)
+REGULATING_CODE = 16
+BLOCK_SWEEP = "dec 10 10 10meg"
+SWITCH_RESISTANCE = 257.0
 NOMINAL_STEP = 0.63e-3
+OUTPUT_ESR = 20e-3
 FAILURE = re.compile(r"^error\b|\berror:|doanalyses|aborted|singular|too small|no convergence|transient op failed|cannot",
                      re.IGNORECASE)
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def bits(code):
-    return [(code >> k) & 1 for k in range(5)]
-
-
-def blocks_deck(header, netlist, vdd, iload):
-    sources = "\n".join(f"vt{k} t{k}_d 0 {vdd * bit}" for k, bit in enumerate(bits(16)))
-    return f"""in-place block measurements of one draw
-.include {header}
-.include {netlist}
-.include {ROOT}/spice/ldo.spice
-.param iload={iload}
-
-vref ref_source 0 0.5
-rref ref_source ref 10k
-cref_pin ref 0 1p
-ren en_source en 1k
-vclk clk_source 0 0
-rclk clk_source clk 1k
-
-* instance order as in the whole circuit, so the regulator takes the same draws
-xldo vin 0 ref vout vout en clk cal_d start_d cmp_clk_d t0_d t1_d t2_d t3_d t4_d
-+ en_b clk_b bias_ok cmp ldo_analog
-
-vin vin 0 {vdd}
-ven en_source 0 {vdd}
-vcal cal_d 0 {vdd}
-vstart start_d 0 0
-vcmpclk cmp_clk_d 0 PULSE(0 {vdd} {STROBE_DELAY} 2n 2n 500n {STROBE_PERIOD})
-{sources}
-
-* probes
-* the floating source moves fb against ref through the closed reference switch and leaves ref's
-* own current unchanged, so fb minus ref is the differential input
-iinject ref xldo.fb dc 0
-iramp 0 xldo.out1 PWL(0 0 1 0)
-
-vload_sense vout load 0
-rload load 0 {{0.85/iload}}
-resr vout cap_top 20m
-lesl cap_top cap_mid 1n
-cload cap_mid 0 1u
-.end
-"""
 
 
 def model_deck(vdd, iload, parameters):
@@ -128,70 +86,6 @@ echo "ready_us = $&ready_us"
 """
 
 
-def spiceinit():
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi '{path}'" for path in sorted(kit.glob("*.osdi"))]
-    lines.append(f"osdi '{ROOT / 'build' / 'model' / 'limora_loop.osdi'}'")
-    return "\n".join(lines) + "\n"
-
-
-class Session:
-    """An ngspice process in pipe mode, one command at a time."""
-
-    def __init__(self, deck, folder):
-        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT)
-        self.log = open(Path(folder) / "blocks.log", "w")
-        self.command("set num_threads=1")
-
-    def command(self, text):
-        self.process.stdin.write(f"{text}\necho @@end\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise SimulationError(f"ngspice ended during: {text}")
-            self.log.write(line)
-            if line.strip() == "@@end":
-                break
-            lines.append(line.rstrip())
-        for line in lines:
-            body = re.sub(r"^ngspice \d+ -> ", "", line)
-            if body.startswith("Warning: redefinition of .subckt"):
-                continue
-            if FAILURE.search(body) and not body.startswith(("echo", "alter", "option")):
-                raise SimulationError(f"{text}: {body}")
-        return lines
-
-    def values(self, expressions):
-        lines = self.command("print " + " ".join(expressions))
-        found = {}
-        for line in lines:
-            name, equals, value = line.partition(" = ")
-            if equals:
-                found[name.strip()] = float(value)
-        result = []
-        for expression in expressions:
-            if expression not in found:
-                raise SimulationError(f"no value printed for {expression}")
-            result.append(found[expression])
-        return result
-
-    def close(self):
-        self.process.stdin.write("quit\n")
-        self.process.stdin.flush()
-        self.process.wait()
-        self.log.close()
-
-
-def set_code(session, code, vdd):
-    for k, bit in enumerate(bits(code)):
-        session.command(f"alter vt{k} dc={vdd * bit}")
-
-
 def balance_crossing(injection, imbalance, differential):
     """Input at which a swept load-node difference crosses zero, the gain there and the injection.
 
@@ -210,13 +104,19 @@ def balance_crossing(injection, imbalance, differential):
     if len(changes) > 1 or not positive[0]:
         raise ValueError("the load-node difference must fall through zero once")
     i = int(changes[0])
-    fraction = imbalance[i] / (imbalance[i] - imbalance[i + 1])
-    gain = (imbalance[i] - imbalance[i + 1]) / (differential[i + 1] - differential[i])
-    if gain <= 0:
+    if imbalance[i] - imbalance[i + 1] <= 0 or differential[i + 1] <= differential[i]:
         raise ValueError("the load nodes must fall as fb rises")
-    crossing = differential[i] + fraction * (differential[i + 1] - differential[i])
-    used = injection[i] + fraction * (injection[i + 1] - injection[i])
-    return crossing, gain, used
+
+    # a cubic through the two points on either side, where the sweep has them, follows the load
+    # nodes' curvature between grid points
+    near = slice(max(0, i - 1), min(len(injection), i + 3))
+    order = min(3, len(imbalance[near]) - 1)
+    crossing = np.polyval(np.polyfit(imbalance[near], differential[near], order), 0.0)
+    used = np.polyval(np.polyfit(imbalance[near], injection[near], order), 0.0)
+    slope = np.polyval(np.polyder(np.polyfit(imbalance[near], differential[near], order)), 0.0)
+    if slope >= 0:
+        raise ValueError("the load nodes must fall as fb rises")
+    return crossing, -1 / slope, used
 
 
 def null_input(session, folder, centre):
@@ -231,7 +131,7 @@ def null_input(session, folder, centre):
         session.command(f"wrdata {table} v(xldo.out1)-v(xldo.mir) v(xldo.fb)-v(ref)")
         data = np.loadtxt(table, skiprows=1, ndmin=2)
         if data.shape[1] != 3:
-            raise SimulationError(f"{table}: {data.shape[1]} columns, expected 3")
+            raise MeasurementError(f"{table}: {data.shape[1]} columns, expected 3")
         return data[np.argsort(data[:, 0])]
 
     (half_width, step), (reach, outer_step) = SWEEPS
@@ -247,7 +147,7 @@ def null_input(session, folder, centre):
     elif np.all(data[:, 1] < 0):
         direction = -1.0
     else:
-        raise SimulationError("the load-node difference changes sign without crossing zero")
+        raise MeasurementError("the load-node difference changes sign without crossing zero")
     start = centre + direction * half_width
     while abs(start - centre) < reach:
         stop = start + direction * 2 * half_width
@@ -256,7 +156,7 @@ def null_input(session, folder, centre):
         if found is not None:
             return found
         start = stop
-    raise SimulationError("the load nodes do not balance within the injection sweeps")
+    raise MeasurementError("the load nodes do not balance within the injection sweeps")
 
 
 def trip_point(samples, decisions):
@@ -281,21 +181,23 @@ def trip_point(samples, decisions):
     return 0.5 * (samples[first - 1] + samples[first])
 
 
-def ramp_decisions(session, folder, vdd, start, stop):
-    end = STROBE_DELAY + STROBES * STROBE_PERIOD
+def ramp_decisions(session, folder, vdd, start, stop, tolerance):
+    # the ramp ends once the last decision is read, 450 ns after its strobe
+    end = STROBE_DELAY + (STROBES - 0.5) * STROBE_PERIOD
     session.command(f"alter @iramp[pwl] = [ 0 {start:.9g} {end:.9g} {stop:.9g} ]")
     session.command("save v(xldo.out1) v(xldo.mir) v(cmp)")
+    session.command(f"option reltol={tolerance:g}")
     try:
         session.command(f"tran 5n {end:.9g} 0 20n")
-    except SimulationError as error:
+    except MeasurementError as error:
         if "too small" not in str(error):
             raise
 
         # one retry at the relative tolerance of the whole-circuit transients, since the latch's
         # regeneration can stall the step control at the tighter one
-        session.command("option reltol=1e-3")
+        session.command(f"option reltol={COARSE_TOLERANCE:g}")
         session.command(f"tran 5n {end:.9g} 0 20n")
-        session.command("option reltol=1e-4")
+    session.command(f"option reltol={FINE_TOLERANCE:g}")
     table = Path(folder) / "strobes.txt"
     session.command("set wr_singlescale")
     session.command("set wr_vecnames")
@@ -310,96 +212,141 @@ def ramp_decisions(session, folder, vdd, start, stop):
 
 
 def comparator_offset(session, folder, vdd):
-    """Comparator offset at out1 minus mir, from a coarse and then a fine rising ramp into out1."""
-    start, stop = -0.35e-6, 0.35e-6
-    for _ in range(3):
-        before, decided, currents = ramp_decisions(session, folder, vdd, start, stop)
-        if trip_point(before, decided) is not None:
-            break
-        start, stop = 3 * start, 3 * stop
-    else:
-        raise SimulationError("the comparator does not change its decision over the ramp")
+    """Comparator offset at out1 minus mir, from a coarse and then a fine rising ramp into out1.
 
-    first = int(np.argmax(decided))
-    spread = currents[first] - currents[first - 1]
-    before, decided, _ = ramp_decisions(session, folder, vdd, currents[first - 1] - 0.25 * spread,
-                                        currents[first] + 0.25 * spread)
-    trip = trip_point(before, decided)
-    if trip is None:
-        raise SimulationError("the fine ramp misses the comparator's decision")
-    session.command("alter @iramp[pwl] = [ 0 0 1 0 ]")
-    return -trip
+    The coarse ramp only brackets the decision, so it runs at the whole-circuit transients' relative
+    tolerance. The fine one runs at the tighter tolerance, which moved the offset of one draw by 4 mV
+    against the looser one, and it is repeated after a tight coarse ramp if it misses the decision.
+    """
+    for coarse in (COARSE_TOLERANCE, FINE_TOLERANCE):
+        start, stop = -0.35e-6, 0.35e-6
+        for _ in range(3):
+            before, decided, currents = ramp_decisions(session, folder, vdd, start, stop, coarse)
+            if trip_point(before, decided) is not None:
+                break
+            start, stop = 3 * start, 3 * stop
+        else:
+            raise MeasurementError("the comparator does not change its decision over the ramp")
+
+        first = int(np.argmax(decided))
+        spread = currents[first] - currents[first - 1]
+        before, decided, _ = ramp_decisions(session, folder, vdd, currents[first - 1] - 0.25 * spread,
+                                            currents[first] + 0.25 * spread, FINE_TOLERANCE)
+        trip = trip_point(before, decided)
+        if trip is not None:
+            session.command("alter @iramp[pwl] = [ 0 0 1 0 ]")
+            return -trip
+    raise MeasurementError("the fine ramp misses the comparator's decision")
 
 
-def measure_blocks(folder, header, netlist, vdd, iload):
-    deck = Path(folder) / "blocks.sp"
-    deck.write_text(blocks_deck(header, netlist, vdd, iload))
-    session = Session(deck, folder)
-    try:
-        session.command("option rshunt=1e12 noinit")
+def expected_injection(code):
+    return (code - 16) * NOMINAL_STEP / SWITCH_RESISTANCE
 
-        # calibration state, inputs nulled at each code
-        # each guess follows from the weights measured so far, so a bit of the wrong size shows up
-        # as a wider sweep rather than a miss
-        set_code(session, 16, vdd)
-        middle, gain, injection = null_input(session, folder, 0.0)
-        nulls = {16: middle}
-        resistance = middle / injection if abs(injection) > 1e-7 else SWITCH_RESISTANCE
-        set_code(session, 0, vdd)
-        nulls[0], _, _ = null_input(session, folder, (middle - 16 * NOMINAL_STEP) / resistance)
-        step = NOMINAL_STEP
-        for k in range(4):
-            set_code(session, 1 << k, vdd)
-            nulls[1 << k], _, _ = null_input(session, folder, (nulls[0] + (1 << k) * step) / resistance)
-            step = (nulls[1 << k] - nulls[0]) / (1 << k)
 
-        # comparator at the code nearest balance, so the injection at fb stays small
-        weights = [nulls[1 << k] - nulls[0] for k in range(5)]
-        predicted = [nulls[0] + sum(w for w, bit in zip(weights, bits(code)) if bit) for code in range(32)]
-        nearest = int(np.argmin(np.abs(predicted)))
-        set_code(session, nearest, vdd)
-        _, _, balanced = null_input(session, folder, predicted[nearest] / resistance)
-        session.command(f"alter iinject dc={balanced:.9g}")
-        comparator = comparator_offset(session, folder, vdd)
+def selector_lines(vdd, codes, reach):
+    """Sources that step one DC sweep of vselect through the codes, each over its own unit of vselect.
 
-        # regulating at mid-scale
-        session.command("save all")
-        session.command("alter iinject dc=0")
-        session.command("alter vcal dc=0")
-        set_code(session, 16, vdd)
-        session.command("op")
-        fb, ref_source, tap, vout = session.values(["v(xldo.fb)", "v(ref_source)", "v(xldo.tap)", "v(vout)"])
-    finally:
-        session.close()
+    Within unit k the code is codes[k] and a current from ref into fb sweeps over reach either side
+    of where that code's balance is expected, back again in the next unit, so that the sweep's ends
+    meet where the code changes. vshift moves every window by its value in microamperes.
+    """
+    units = [f"(u(v(select) - {k}) - u(v(select) - {k + 1}))" for k in range(len(codes))]
+    lines = ["vselect select 0 -1", "vshift shift 0 0"]
+    for bit in range(5):
+        chosen = [unit for unit, code in zip(units, codes) if (code >> bit) & 1]
+        lines.append(f"bt{bit} t{bit}_select 0 v = {vdd:g} * ({' + '.join(chosen) or '0'})")
+    ramps = [f"{unit} * ({expected_injection(code):g} + {reach * (-1 if k % 2 else 1):g} * (2 * (v(select) - {k}) - 1))"
+             for k, (unit, code) in enumerate(zip(units, codes))]
+    lines.append("binject ref xldo.fb i = 1e-6 * v(shift) * (u(v(select)) - u(v(select) - " + str(len(codes)) + ")) + "
+                 + " + ".join(ramps))
+    return lines
 
+
+def selected_nulls(data, codes, reach, shift):
+    """Balance of each code from the selector sweep, or None where its unit holds no balance."""
+    found = {}
+    for k, code in enumerate(codes):
+        rows = data[(data[:, 0] > k) & (data[:, 0] < k + 1)]
+        injection = shift + expected_injection(code) + reach * (2 * (rows[:, 0] - k) - 1) * (-1 if k % 2 else 1)
+        order = np.argsort(injection)
+        found[code] = balance_crossing(injection[order], rows[order, 1], rows[order, 2])
+    return found
+
+
+def calibration(blocks, vdd):
+    """Nulls, calibration gain and comparator offset of stage 1 in its calibration state."""
+    session, folder = blocks.first, blocks.folder
+    session.command(f"alter vcal dc={vdd:.9g}")
+    session.command(f"alter vout2 dc={vdd:.9g}")
+    session.command("alter vvout dc=0")
+
+    # mid-scale first, then the other codes of one sweep about it, the selector stepping through them.
+    # a mid-scale balance outside its first sweep means a slipped dac, whose other codes would
+    # miss their windows too, so they are then found one by one
+    blocks.set_code(session, 16)
+    found = {code: None for code in SELECTED}
+    found[16] = null_input(session, folder, 0.0)
+    if abs(found[16][2]) <= SWEEPS[0][0]:
+        blocks.set_code(session, 0)
+        reach, points = NULL_WINDOW
+        shift = found[16][2]
+        session.command(f"alter vshift dc={shift * 1e6:.9g}")
+        session.command("save v(xldo.out1) v(xldo.mir) v(xldo.fb) v(ref)")
+        data = blocks.sweep(session, f"vselect {loop.span(0.5 / points, len(SELECTED) - 0.5 / points, 1 / points)}",
+                            ["v(xldo.out1)-v(xldo.mir)", "v(xldo.fb)-v(ref)"], "nulls.txt")
+        session.command("alter vselect dc=-1")
+        found.update(selected_nulls(data, SELECTED, reach, shift))
+
+    # a code whose balance lies outside its window is found on its own. each guess follows from the
+    # weights measured so far, so a bit of the wrong size shows up as a wider sweep rather than a miss
+    middle, gain, injection = found[16]
+    resistance = middle / injection if abs(injection) > 1e-7 else SWITCH_RESISTANCE
+    if found[0] is None:
+        blocks.set_code(session, 0)
+        found[0] = null_input(session, folder, (middle - 16 * NOMINAL_STEP) / resistance)
+    step = NOMINAL_STEP
+    for k in range(4):
+        if found[1 << k] is None:
+            blocks.set_code(session, 1 << k)
+            found[1 << k] = null_input(session, folder, (found[0][0] + (1 << k) * step) / resistance)
+        step = (found[1 << k][0] - found[0][0]) / (1 << k)
+    nulls = {code: value[0] for code, value in found.items()}
+
+    # comparator at the code nearest balance, with the injection that the weights predict
     weights = [nulls[1 << k] - nulls[0] for k in range(5)]
+    predicted = [nulls[0] + sum(w for w, bit in zip(weights, bits(code)) if bit) for code in range(32)]
+    nearest = int(np.argmin(np.abs(predicted)))
+    blocks.set_code(session, nearest)
+    session.command(f"alter iinject dc={predicted[nearest] / resistance:.9g}")
+    comparator = comparator_offset(session, folder, vdd)
+    session.command("alter iinject dc=0")
     return {
         "nulls": nulls,
         "weights": weights,
+        "nearest": nearest,
+        "predicted": predicted,
         "gain_calibrating": gain,
         "comparator_offset": comparator,
-        "regulating_offset": fb - ref_source,
-        "beta": tap / vout,
     }
 
 
-def model_parameters(blocks, vdd):
-    weights = blocks["weights"]
+def model_parameters(calibrated, card, op):
+    """The model's card: the calibration's offsets and trim weights, and the loop from the block benches."""
+    weights = calibrated["weights"]
     step = sum(abs(weight) for weight in weights) / 31
 
-    # the measured shift from calibration to regulation already holds the half unit that only
-    # calibration carries and the supply's share at this corner, so half is zero and vnom is vdd
+    # the shift from calibration to regulation is read at one code, and it holds the half unit that
+    # only calibration carries, so half is zero
     return {
-        "vos": blocks["nulls"][0] + 15.5 * step,
+        **card,
+        "vos": calibrated["nulls"][0] + 15.5 * step,
         "step": step,
         **{f"unit{k}": weight / step for k, weight in enumerate(weights)},
         "centre": 15.5,
         "half": 0.0,
-        "vos_cmp": blocks["comparator_offset"],
-        "a1cal": blocks["gain_calibrating"],
-        "beta": blocks["beta"],
-        "vop": blocks["regulating_offset"] - blocks["nulls"][16],
-        "vnom": vdd,
+        "vos_cmp": calibrated["comparator_offset"],
+        "a1cal": calibrated["gain_calibrating"],
+        "vop": card["beta"] * op["vout"] - loop.REFERENCE - calibrated["predicted"][op["code"]],
     }
 
 
@@ -409,33 +356,37 @@ def run_model(folder, vdd, iload, parameters):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     (Path(folder) / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise SimulationError(f"model run exited with {result.returncode}")
+        raise MeasurementError(f"model run exited with {result.returncode}")
     figures = {}
     for line in (result.stdout + result.stderr).splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
         elif FAILURE.search(line):
-            raise SimulationError(f"model run: {line.strip()}")
+            raise MeasurementError(f"model run: {line.strip()}")
     for name in ("vout_error_mv", "vout_drift_mv", "trim_code", "ready_us"):
         if name not in figures:
-            raise SimulationError(f"model run printed no {name}")
+            raise MeasurementError(f"model run printed no {name}")
     return figures
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    iload = os.environ.get("SIGNOFF_ILOAD", "5m")
-    (folder / ".spiceinit").write_text(spiceinit())
-
     try:
-        blocks = measure_blocks(folder, header, netlist, vdd, iload)
-        parameters = model_parameters(blocks, vdd)
+        folder, header, netlist, vdd = loop.environment()
+        iload = loop.spice_number(os.environ.get("SIGNOFF_ILOAD", "5m"))
+        loop.write_spiceinit(folder)
+        strobe = f"PULSE(0 {vdd:g} {STROBE_DELAY:g} 2n 2n 500n {STROBE_PERIOD:g})"
+        blocks = loop.Blocks(folder, header, netlist, vdd, strobe, selector_lines(vdd, SELECTED, NULL_WINDOW[0]))
+        try:
+            op = loop.operating_point(blocks, REGULATING_CODE, iload)
+            transfers = loop.small_signal(blocks, op, sweep=BLOCK_SWEEP)
+            calibrated = calibration(blocks, vdd)
+        finally:
+            blocks.close()
+        card, _ = loop.loop_card(transfers, op, vdd, OUTPUT_ESR)
+        parameters = model_parameters(calibrated, card, op)
         figures = run_model(folder, vdd, iload, parameters)
-    except (SimulationError, ValueError, OSError) as error:
+    except (ValueError, OSError) as error:
         print(f"model_cal: {error}", file=sys.stderr)
         return 1
 
@@ -443,13 +394,18 @@ def main():
     print(f"vout_drift_mv = {figures['vout_drift_mv']:.6g}")
     print(f"trim_code = {figures['trim_code']:.0f}")
     print(f"ready_us = {figures['ready_us']:.6g}")
-    print(f"drawn_offset_mv = {blocks['nulls'][16] * 1e3:.6g}")
+    print(f"drawn_offset_mv = {calibrated['nulls'][16] * 1e3:.6g}")
     print(f"trim_step_mv = {parameters['step'] * 1e3:.6g}")
     for k in range(5):
         print(f"bit{k}_steps = {parameters[f'unit{k}']:.6g}")
-    print(f"stage1_gain_calibrating = {blocks['gain_calibrating']:.6g}")
-    print(f"comparator_offset_mv = {blocks['comparator_offset'] * 1e3:.6g}")
-    print(f"divider_ratio = {blocks['beta']:.6g}")
+    print(f"stage1_gain_calibrating = {calibrated['gain_calibrating']:.6g}")
+    print(f"comparator_offset_mv = {calibrated['comparator_offset'] * 1e3:.6g}")
+    print(f"stage1_gain = {card['a1']:.6g}")
+    print(f"stage2_gain = {card['a2']:.6g}")
+    print(f"stage2_balance_mv = {op['difference'] * 1e3:.6g}")
+    print(f"pass_gm_ms = {card['gm'] * 1e3:.6g}")
+    print(f"divider_ratio = {card['beta']:.6g}")
+    print(f"block_vout_error_mv = {(op['vout'] - loop.TARGET) * 1e3:.6g}")
     print(f"operating_point_mv = {parameters['vop'] * 1e3:.6g}")
     return 0
 

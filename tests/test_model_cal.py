@@ -48,15 +48,19 @@ def imbalance(parameters, code):
     return parameters["vos"] + parameters["step"] * (units - parameters["centre"])
 
 
-def blocks(nulls):
+def calibrated(nulls, nearest=16):
+    weights = [nulls[1 << k] - nulls[0] for k in range(5)]
     return {
         "nulls": nulls,
-        "weights": [nulls[1 << k] - nulls[0] for k in range(5)],
+        "weights": weights,
+        "nearest": nearest,
+        "predicted": [nulls[0] + sum(w for k, w in enumerate(weights) if (code >> k) & 1) for code in range(32)],
         "gain_calibrating": 40.0,
         "comparator_offset": 5e-3,
-        "regulating_offset": nulls[16] + 2e-3,
-        "beta": 10 / 17,
     }
+
+
+CARD = {"a1": 10.0, "beta": 10 / 17, "vnom": 1.2}
 
 
 def test_parameters_repeat_the_measured_nulls():
@@ -65,15 +69,29 @@ def test_parameters_repeat_the_measured_nulls():
     for k, weight in enumerate(weights):
         nulls[1 << k] = nulls[0] + weight
     nulls[16] = nulls[0] + weights[4]
-    parameters = model_cal.model_parameters(blocks(nulls), 1.2)
+    parameters = model_cal.model_parameters(calibrated(nulls), CARD, {"vout": 0.85, "code": 16})
     for code in (0, 1, 7, 16, 21, 31):
         expected = nulls[0] + sum(w for k, w in enumerate(weights) if (code >> k) & 1)
         assert imbalance(parameters, code) == pytest.approx(expected, abs=1e-12)
     assert parameters["step"] == pytest.approx(sum(weights) / 31)
     assert parameters["unit4"] > parameters["unit3"] > parameters["unit0"]
-    assert parameters["vop"] == pytest.approx(2e-3)
     assert parameters["vos_cmp"] == pytest.approx(5e-3)
     assert parameters["half"] == 0.0
+    assert parameters["a1"] == CARD["a1"]
+
+
+def test_shift_puts_the_model_on_the_block_output():
+    weights = [0.6e-3, 1.3e-3, 2.5e-3, 5.0e-3, 10.1e-3]
+    nulls = {0: -8.0e-3}
+    for k, weight in enumerate(weights):
+        nulls[1 << k] = nulls[0] + weight
+    nulls[16] = nulls[0] + weights[4]
+    state = calibrated(nulls, nearest=16)
+    parameters = model_cal.model_parameters(state, CARD, {"vout": 0.8512, "code": 13})
+
+    # regulating at the code read, the model's input balances at the blocks' output
+    balance = 0.5 + imbalance(parameters, 13) + parameters["half"] * parameters["step"] + parameters["vop"]
+    assert balance == pytest.approx(CARD["beta"] * 0.8512, abs=1e-12)
 
 
 def test_a_reversed_bit_gives_a_negative_unit():
@@ -81,7 +99,7 @@ def test_a_reversed_bit_gives_a_negative_unit():
     nulls = {0: 3e-3}
     for k, weight in enumerate(weights):
         nulls[1 << k] = nulls[0] + weight
-    parameters = model_cal.model_parameters(blocks(nulls), 1.2)
+    parameters = model_cal.model_parameters(calibrated(nulls), CARD, {"vout": 0.85, "code": 16})
     assert parameters["unit4"] < 0
     assert imbalance(parameters, 16) == pytest.approx(3e-3 - 9.6e-3)
 
