@@ -16,6 +16,7 @@ ENABLE_AT = 2.0e-6
 BIAS_AT = 1.0e-6
 STEP = 0.64e-3
 CAL_GAIN = 33.0
+COMPARATOR_EDGE = 0.5e-3
 REFERENCE = 0.5
 BETA = 0.5 / 0.85
 NOMINAL_LOAD = 170.0
@@ -52,6 +53,9 @@ def cases():
     for vos in [-25e-3, -12e-3, -9.9e-3, -7.0e-3, -3.5e-3, -1.2e-3, 0.0, 0.5e-3, 2.0e-3,
                 4.4e-3, 7.3e-3, 9.4e-3, 11e-3, 25e-3]:
         listed.append(Case(f"offset {vos * 1e3:+.1f} mV", vos=vos))
+
+    # the comparator's threshold on code 12 itself, where 11 and 12 are both right
+    listed.append(Case("offset +2.24 mV, threshold on a code", vos=2.24e-3))
     listed.append(Case("comparator offset 18 mV at the load nodes", vos=2.9e-3, vos_cmp=18e-3))
 
     # comparator output held back until late in the decide cycle
@@ -107,7 +111,7 @@ def deck(case, image, data):
         f".include {ROOT}/spice/cal_logic.spice",
         f'.model cal_logic_fsm d_cosim simulation="ivlng" sim_args=["{image}"] delay=1n',
         f".model loop_model limora_loop vos={case.vos:.6g} vos_cmp={case.vos_cmp:.6g} "
-        f"step={STEP:.6g} a1cal={CAL_GAIN:.6g}",
+        f"step={STEP:.6g} a1cal={CAL_GAIN:.6g} vsharp={COMPARATOR_EDGE:.6g}",
         "",
         "* supply, reference and load",
         f"vsupply supply 0 {VDD}",
@@ -184,11 +188,23 @@ def code_at(wave, moment):
     return code
 
 
-def ideal_code(case):
-    # the model subtracts (code - 15) steps at the input, and the comparator's offset
-    # reaches the input divided by the calibration gain
-    exact = 15.0 - (case.vos + case.vos_cmp / CAL_GAIN) / STEP
-    return exact, int(min(31, max(0, round(exact))))
+def ideal_codes(case):
+    """Threshold in codes, and the codes that the search may end on.
+
+    The comparator flips when the load nodes' imbalance, a1cal (vos + step (code - 15.5)), meets
+    -vos_cmp, and the search keeps the highest code below that threshold. The model's comparator
+    switches over vsharp at the load nodes, so a threshold within that edge of a code may fall either
+    way, and both codes next to it are accepted there. Everywhere else one code is.
+    """
+    threshold = 15.5 - (case.vos + case.vos_cmp / CAL_GAIN) / STEP
+    tie = COMPARATOR_EDGE / (CAL_GAIN * STEP)
+    below = int(np.floor(threshold))
+    codes = {below}
+    if threshold - below < tie:
+        codes.add(below - 1)
+    if below + 1 - threshold < tie:
+        codes.add(below + 1)
+    return threshold, sorted({min(31, max(0, code)) for code in codes})
 
 
 def check(case, condition, text):
@@ -289,12 +305,14 @@ def judge(case, wave, stop):
     # code taken at release and held from then on
     release = numbered[CAL_FALL_EDGE - 1] + 250e-9
     facts["code"] = code_at(wave, release)
-    exact, ideal = ideal_code(case)
+    threshold, ideal = ideal_codes(case)
     facts["ideal"] = ideal
-    if exact < -0.5 or exact > 31.5:
-        check(case, facts["code"] == ideal, f"code {facts['code']} not saturated at {ideal}")
+    within = 0 <= threshold < 32
+    if not within:
+        check(case, facts["code"] in ideal, f"code {facts['code']} not saturated at {ideal[0]}")
     else:
-        check(case, abs(facts["code"] - ideal) <= 1, f"code {facts['code']} against ideal {ideal}")
+        named = " or ".join(str(code) for code in ideal)
+        check(case, facts["code"] in ideal, f"code {facts['code']} against ideal {named}")
     trim_moves = sum(len(crossings(time[time > release], wave[f"t{bit}"][time > release], rising))
                      for bit in range(5) for rising in (True, False))
     check(case, trim_moves == 0, f"trim moved {trim_moves} times after release")
@@ -318,7 +336,7 @@ def judge(case, wave, stop):
               f"vout {facts['vout']:.5f} V against {predicted:.5f} V for code {facts['code']}")
         check(case, abs(facts["vout_ready"] - facts["vout"]) < 0.01 * 0.85,
               f"vout {facts['vout_ready']:.5f} V at ready, not within 1% of {facts['vout']:.5f} V")
-        if -0.5 <= exact <= 31.5:
+        if within:
             check(case, abs(facts["vout"] - 0.85) < 1.5 * STEP / BETA,
                   f"vout {facts['vout']:.5f} V more than one and a half steps from 0.85 V")
     else:
@@ -346,7 +364,7 @@ def read_wave(data):
 def describe(case, facts):
     parts = [f"vos {case.vos * 1e3:+.2f} mV"]
     if "code" in facts:
-        parts.append(f"code {facts['code']} (ideal {facts['ideal']})")
+        parts.append(f"code {facts['code']} (ideal {' or '.join(str(code) for code in facts['ideal'])})")
         parts.append(f"cal falls at edge {facts['cal_edge']}, ready at edge {facts['ready_edge']}")
     if "vout" in facts:
         parts.append(f"vout {facts['vout']:.5f} V ({facts['vout_ready']:.5f} V at ready)")

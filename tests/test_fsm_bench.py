@@ -1,4 +1,6 @@
 import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -65,11 +67,24 @@ def test_crossings_known_edges():
 
 
 def test_ideal_code_both_signs_and_ends():
-    assert bench.ideal_code(bench.Case("up", vos=2.0e-3))[1] == 12
-    assert bench.ideal_code(bench.Case("down", vos=-2.0e-3))[1] == 18
-    assert bench.ideal_code(bench.Case("low end", vos=25e-3))[1] == 0
-    assert bench.ideal_code(bench.Case("high end", vos=-25e-3))[1] == 31
-    assert bench.ideal_code(bench.Case("comparator", vos_cmp=33 * 1.28e-3))[1] == 13
+    assert bench.ideal_codes(bench.Case("up", vos=2.0e-3))[1] == [12]
+    assert bench.ideal_codes(bench.Case("down", vos=-2.0e-3))[1] == [18]
+    assert bench.ideal_codes(bench.Case("low end", vos=25e-3))[1] == [0]
+    assert bench.ideal_codes(bench.Case("high end", vos=-25e-3))[1] == [31]
+    assert bench.ideal_codes(bench.Case("comparator", vos_cmp=33 * 1.28e-3))[1] == [13]
+
+
+def test_threshold_on_a_code_accepts_both_neighbours():
+    threshold, codes = bench.ideal_codes(bench.Case("tie", vos=2.24e-3))
+    assert threshold == pytest.approx(12.0)
+    assert codes == [11, 12]
+    assert bench.ideal_codes(bench.Case("near", vos=2.24e-3 - 0.1 * bench.STEP))[1] == [12]
+
+
+def test_every_listed_offset_but_the_tie_has_one_code():
+    for case in bench.cases():
+        codes = bench.ideal_codes(case)[1]
+        assert len(codes) == (2 if "threshold on a code" in case.name else 1), (case.name, codes)
 
 
 def test_correct_calibration_passes():
@@ -84,6 +99,8 @@ def test_correct_calibration_passes():
 
 @pytest.mark.parametrize("change, words", [
     ({"code": 14}, "code 14 against ideal 12"),
+    ({"code": 13}, "code 13 against ideal 12"),
+    ({"code": 11}, "code 11 against ideal 12"),
     ({"code": 9}, "code 9 against ideal 12"),
     ({"cal_edge": 24}, "cal falls at edges [24]"),
     ({"ready_edge": 186}, "ready rises at edges [186]"),
@@ -96,6 +113,36 @@ def test_faulty_calibration_is_caught(change, words):
     wave, stop = ideal_wave(case, **arguments)
     bench.judge(case, wave, stop)
     assert any(words in problem for problem in case.problems), case.problems
+
+
+@pytest.mark.parametrize("code", [11, 12])
+def test_either_code_at_a_tie_passes(code):
+    case = bench.Case("offset +2.24 mV, threshold on a code", vos=2.24e-3)
+    wave, stop = ideal_wave(case, code)
+    bench.judge(case, wave, stop)
+    assert case.problems == []
+
+
+def test_lowest_bit_stuck_low_is_caught():
+    case = bench.Case("offset -1.2 mV", vos=-1.2e-3)
+    assert bench.ideal_codes(case)[1] == [17]
+    wave, stop = ideal_wave(case, 16)
+    bench.judge(case, wave, stop)
+    assert any("code 16 against ideal 17" in problem for problem in case.problems), case.problems
+
+
+def test_stuck_bit_patch_builds(tmp_path):
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    patch = ROOT / "tests" / "faults" / "fsm_trim_lsb_stuck.patch"
+    applied = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)],
+                             capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert (copy / "cal_fsm.sv").read_text() != (ROOT / "rtl" / "cal_fsm.sv").read_text()
+    build = subprocess.run(["iverilog", "-g2012", "-s", "cal_fsm_cosim", "-o", str(tmp_path / "image.vvp"),
+                            str(copy / "cal_fsm.sv"), str(copy / "cal_fsm_cosim.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
 
 
 def test_saturated_code_must_be_exact():
