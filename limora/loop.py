@@ -31,7 +31,7 @@ OUTPUT_SPAN = 20e-3
 OUTPUT_STEP = 2e-3
 PREROLL = 3
 JUMP = 10e-3
-INPUT_SPAN = 0.064
+INPUT_SPAN = 0.032
 INPUT_STEP = 4e-3
 FINE_STEP = 0.5e-3
 MIR_SPAN = 1e-3
@@ -354,11 +354,11 @@ def near_crossing(x, y, found, columns):
     return values, float(slope)
 
 
-def stage2_balance(blocks, mir, vout, iload):
+def stage2_balance(blocks, mir, vout, iload, guess=None):
     """out1 minus mir at which the pass device carries the load and the divider, with mir held.
 
     Returns the difference, out2, the gate, the excess current's slope against the difference and the
-    divider's current there.
+    divider's current there. A guess replaces the coarse sweep by a coarse step either side of it.
     """
     session = blocks.second
     session.command(f"alter vvout dc={vout:.9g}")
@@ -375,22 +375,27 @@ def stage2_balance(blocks, mir, vout, iload):
         # far less than the current over a step, so the balance is found on it
         return data, np.log(np.maximum(data[:, 1], 1e-12) / (load - data[:, 2]))
 
-    centre = 0.0
-    for _ in range(WALKS):
-        data, above = excess(centre - INPUT_SPAN, centre + INPUT_SPAN, INPUT_STEP, "stage2_coarse.txt")
+    found = None
+    if guess is not None:
+        data, above = excess(guess - INPUT_STEP, guess + INPUT_STEP, FINE_STEP, "stage2_fine.txt")
         found = level_crossing(data[:, 0], above, 0.0)
-        if found is not None:
-            break
-        centre += 2 * INPUT_SPAN * (1 if above[-1] < 0 else -1)
-    else:
-        raise MeasurementError("the pass device does not reach its load over the stage-2 sweeps")
-
-    # a coarse step's interpolation error moved stage 2's gain by 5% at ss_cold, where it runs in triode
-    low, high = data[found[0], 0] - FINE_STEP * 2, data[found[0] + 1, 0] + FINE_STEP * 2
-    data, above = excess(low, high, FINE_STEP, "stage2_fine.txt")
-    found = level_crossing(data[:, 0], above, 0.0)
     if found is None:
-        raise MeasurementError("the fine stage-2 sweep misses the load")
+        centre = 0.0
+        for _ in range(WALKS):
+            data, above = excess(centre - INPUT_SPAN, centre + INPUT_SPAN, INPUT_STEP, "stage2_coarse.txt")
+            found = level_crossing(data[:, 0], above, 0.0)
+            if found is not None:
+                break
+            centre += 2 * INPUT_SPAN * (1 if above[-1] < 0 else -1)
+        else:
+            raise MeasurementError("the pass device does not reach its load over the stage-2 sweeps")
+
+        # a coarse step's interpolation error moved stage 2's gain by 5% at ss_cold, where it runs in triode
+        low, high = data[found[0], 0] - FINE_STEP * 2, data[found[0] + 1, 0] + FINE_STEP * 2
+        data, above = excess(low, high, FINE_STEP, "stage2_fine.txt")
+        found = level_crossing(data[:, 0], above, 0.0)
+        if found is None:
+            raise MeasurementError("the fine stage-2 sweep misses the load")
     (difference, divider, out2, gate), slope = near_crossing(data[:, 0], above, found,
                                                              [-data[:, 2], data[:, 3], data[:, 4]])
     return {"mir": mir, "load": load, "difference": difference, "out2": out2, "gate": gate,
@@ -438,7 +443,7 @@ def operating_point(blocks, code, iload):
         (vout, mir, difference), slope = near_crossing(axis, needed - swept, found, [mir_axis, needed])
         if abs(mir - second["mir"]) <= MIR_SPAN:
             break
-        second = stage2_balance(blocks, mir, TARGET, iload)
+        second = stage2_balance(blocks, mir, TARGET, iload, second["difference"])
     else:
         raise MeasurementError(f"stage 1 and stage 2 do not meet within {(2 * WALKS - 1) * OUTPUT_SPAN * 1e3:.0f} "
                                f"mV of {TARGET} V")
