@@ -480,8 +480,8 @@ def complex_table(folder, file, columns):
 def small_signal(blocks, op, noise=False, sweep=SWEEP):
     """Transfers of both benches about the operating point.
 
-    Each AC analysis solves its operating point from scratch, so the low-frequency gains are checked
-    against the slopes of the DC sweeps that found the point.
+    Each AC analysis solves its operating point from scratch, so stage 1's low-frequency gain is
+    checked against the slope of the DC sweep that found the point.
     """
     first, second = blocks.first, blocks.second
     folder = blocks.folder
