@@ -13,6 +13,7 @@ set num_threads=1
 option reltol=1e-3
 
 save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
++ v(xldo.limiting) v(xldo.ramp)
 * the supply starts at 0 v, so the run starts from rest instead of an operating point, which fails at ss_cold
 tran 10n 140u 0 100n uic
 
@@ -45,6 +46,45 @@ let half = vin_final / 2
 let code = (code_b0 gt half) + 2 * (code_b1 gt half) + 4 * (code_b2 gt half) + 8 * (code_b3 gt half) + 16 * (code_b4 gt half)
 echo "trim_code = $&code"
 
+* release, and arrival as the first time the output reaches 99%
+let half_supply = vecmax(v(vin)) / 2
+meas tran release_time when v(cal_d)=$&half_supply fall=1
+meas tran arrival_time when v(vout)=0.8415 rise=1
+let release_us = release_time * 1e6
+let arrival_us = arrival_time * 1e6
+echo "release_us = $&release_us"
+echo "arrival_us = $&arrival_us"
+
+* the current limit's flag rising after release, which a normal start must never do
+let flag_high = (v(xldo.limiting) gt half_supply) * (time gt release_time)
+let samples = length(flag_high)
+let flag_now = flag_high[1,samples-1]
+let flag_before = flag_high[0,samples-2]
+let flag_rises = mean(flag_now gt flag_before) * (samples - 1)
+echo "flag_rises = $&flag_rises"
+
+* largest fall of the output below its running peak between release and arrival
+let output = v(vout)
+let moment = time
+let peak = 0
+let fall = 0
+let index = 0
+while index < samples
+  if moment[index] > release_time
+    if moment[index] < arrival_time
+      if output[index] > peak
+        let peak = output[index]
+      end
+      if peak - output[index] > fall
+        let fall = peak - output[index]
+      end
+    end
+  end
+  let index = index + 1
+end
+let start_fall = fall * 1000
+echo "start_fall_mv = $&start_fall"
+
 meas tran ready_time when v(ready)=0.5 rise=1
 let ready_us = ready_time * 1e6
 echo "ready_us = $&ready_us"
@@ -52,6 +92,9 @@ echo "ready_us = $&ready_us"
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(vout) v(en)
+
+* input current, ramp and flag through the start
+wrdata start.txt i(vin) v(xldo.ramp) v(xldo.limiting)
 
 * trim code and phases for the datasheet's start-up curve
 wrdata phases.txt v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(cal_d) v(start_d) v(ready)

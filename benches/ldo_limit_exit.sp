@@ -15,16 +15,27 @@ rshort short_bottom 0 5
 set num_threads=1
 option reltol=1e-3
 
-save v(vout) i(vin)
+save v(vout) i(vin) v(xldo.ramp) v(xldo.limiting) v(xldo.gate) v(xldo.xsoft.tracking)
 * the supply starts at 0 v, so the run starts from rest instead of an operating point, which fails at ss_cold
 tran 10n 180u 0 100n uic
 
 meas tran vout_before avg v(vout) from=105u to=115u
 let error_before = abs(vout_before - 0.85) * 1000
 echo "short_error_before_mv = $&error_before"
-meas tran iin_short avg i(vin) from=120u to=125u
+* the held input current from the first microsecond of the short to its end, and its ripple over the last 5 us
+meas tran iin_short avg i(vin) from=116.1u to=125u
 let limit_current = -iin_short * 1000
 echo "short_input_ma = $&limit_current"
+meas tran iin_short_low max i(vin) from=116.1u to=125u
+meas tran iin_short_high min i(vin) from=116.1u to=125u
+let short_low = -iin_short_low * 1000
+let short_high = -iin_short_high * 1000
+echo "short_input_min_ma = $&short_low"
+echo "short_input_max_ma = $&short_high"
+meas tran iin_late_low max i(vin) from=120u to=125u
+meas tran iin_late_high min i(vin) from=120u to=125u
+let ripple = (iin_late_low - iin_late_high) / iin_short * -100
+echo "short_ripple_pct = $&ripple"
 meas tran vout_short avg v(vout) from=120u to=125u
 echo "short_vout_v = $&vout_short"
 
@@ -36,5 +47,9 @@ let outside = after * (abs(v(vout) - 0.85) gt 0.0085)
 let last_outside = vecmax(time * outside)
 let recovery = (last_outside gt 125.1u) * abs(last_outside - 125.1u) * 1e6
 echo "limit_exit_recovery_us = $&recovery"
+
+set wr_singlescale
+set wr_vecnames
+wrdata exit.txt v(vout) i(vin) v(xldo.ramp) v(xldo.limiting) v(xldo.gate) v(xldo.xsoft.tracking)
 .endc
 .end

@@ -27,13 +27,13 @@ xbuffer vin vss pb nb out2 gate cal gate_buffer
 xlimit vin vss nb gate gate limiting current_limit
 
 * soft start on the reference side of the first stage
-xsoft vin vss pb clk_b cal tail mir limiting ramp soft_start
+xsoft vin vss pb clk_b cal ref tap tail mir out1 ramp soft_start
 
 * output
 xpass vin gate vout pass_device
 * the divider senses at its own pin, so the load point closes the loop
 xdiv sense tap vss divider
-xbleed vin vout vss start bleeder
+xbleed vin vout vss start ramp bleeder
 
 * well parasitics the mos model lacks
 * one kit vertical pnp per driven well, emitter on the tail, base on the well, collector on the substrate.
