@@ -63,14 +63,22 @@ let flag_before = flag_high[0,samples-2]
 let flag_rises = mean(flag_now gt flag_before) * (samples - 1)
 echo "flag_rises = $&flag_rises"
 
-* largest fall of the output below its running peak between release and arrival
+* the pass gate's release rings the output through the capacitor's inductance for a few ns, which is
+* printed on its own, and the fall is read from 0.5 us after release
+let fall_from = release_time + 0.5u
+meas tran release_high max v(vout) from=$&release_time to=$&fall_from
+meas tran release_low min v(vout) from=$&release_time to=$&fall_from
+let release_ring = (release_high - release_low) * 1000
+echo "release_ring_mv = $&release_ring"
+
+* largest fall of the output below its running peak until arrival
 let output = v(vout)
 let moment = time
 let peak = 0
 let fall = 0
 let index = 0
 while index < samples
-  if moment[index] > release_time
+  if moment[index] > fall_from
     if moment[index] < arrival_time
       if output[index] > peak
         let peak = output[index]

@@ -12,15 +12,16 @@ xtransfer transfer phase2 cal_n pumping vin vss sg13g2_and3_1
 xtransfer_n transfer_n transfer vin vss sg13g2_inv_1
 
 * filtered copy of ref
-* cs draws 34 fc a clock, which would kick the reference pin and the first stage's inputs through 10 kohm.
-* the filter spreads it over the clock and costs about 30 mv of sampled voltage at its 68 na.
+* cs draws 39 fc a clock, which kicked the reference pin and the first stage's inputs through 10 kohm and
+* made the loop answer every clock with milliamps. the filter spreads it over the clock and costs about
+* 40 mv of sampled voltage at its 78 na, which the pump's capacitor ratio already counts.
 xsample_res ref sample vss rhigh w=0.5e-6 l=184e-6 b=0 ; 500 kohm
 xsample_cap sample vss cap_cmim w=57.7e-6 l=57.7e-6 ; 5 pf
 
 * bootstrapped charge pump
-* cs takes the sampled ref in phase 1 and is stacked on a copy of the step node in phase 2, so every clock moves the
-* same charge whatever the ramp's level, and the slope is ref times f times cs over the ramp's capacitance.
-* the pump waits while cal is high and stops once the ramp is past ref.
+* cs takes the sampled ref in phase 1 and is stacked on a copy of the step node in phase 2, so every clock
+* moves the same charge whatever the ramp's level, and the slope is ref times f times cs over the ramp's
+* capacitance, about 8.5 v/ms at the tap. the pump waits while cal is high and stops once the ramp is past ref.
 xtop_n top charge sample vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xtop_p top charge_n sample vin sg13_lv_pmos w=0.5u l=0.13u ng=1
 xbottom bottom charge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -67,34 +68,35 @@ xhold_low hold_mid held vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; stacked
 * past ref
 * the ref side of this pair grows as e to the ramp's distance past ref, and its current is added to the
 * ramp, so the ramp speeds up about as fast as its share of the first stage falls in the hand-over and
-* the output's slope stays near the pump's. the ramp input is 48 times wider, so the pump stops with the
-* ramp about 140 mv past ref, and the ref side's current then takes the ramp on to vin, where the third
-* input is off. that current is handed over in phase 2 only, so without a clock the pair closes no loop
-* around the ramp that the operating point has to resolve.
-xpast_tail past_tail pb vin vin sg13_lv_pmos w=0.4u l=2u ng=1 ; 1 ua
-xpast_ramp vss ramp past_tail past_tail sg13_lv_pmos w=12u l=2u ng=6 ; 48 times xpast_ref
-xpast_ref past_diode ref past_tail past_tail sg13_lv_pmos w=0.5u l=4u ng=1
+* the output's slope stays near the pump's. the ramp input is 24 times wider, so the pump stops with the
+* ramp about 115 mv past ref, and the ref side's current then takes the ramp on to vin, where the third
+* input is off. that current is handed to the step node in phase 2 only, so the smoothing takes its
+* steps too, and without a clock the pair closes no loop around the ramp that the operating point has to
+* resolve.
+xpast_tail past_tail pb vin vin sg13_lv_pmos w=0.8u l=2u ng=2 ; 1 ua
+xpast_ramp vss ramp past_tail past_tail sg13_lv_pmos w=24u l=1u ng=12 ; 24 times xpast_ref
+xpast_ref past_diode ref past_tail past_tail sg13_lv_pmos w=1u l=1u ng=1 ; short, so the tail keeps its headroom with the ramp at vin
 xpast_diode past_diode past_diode vss vss sg13_lv_nmos w=1u l=2u ng=1
 xpast_sink below past_diode vss vss sg13_lv_nmos w=1u l=2u ng=1 ; equal to the diode
-xpast_half below pb vin vin sg13_lv_pmos w=0.2u l=2u ng=1 ; half of the tail, so below falls at the even split
+xpast_half below pb vin vin sg13_lv_pmos w=0.4u l=2u ng=1 ; one finger of the tail, so below falls at the even split
 xbelow_n below_n below vin vss sg13g2_inv_1
 xpumping pumping below_n vin vss sg13g2_inv_1
-xraise_sink raise_diode past_diode vss vss sg13_lv_nmos w=1u l=4u ng=1 ; half the ref side's current, long against leakage
+xraise_sink raise_diode past_diode vss vss sg13_lv_nmos w=1u l=8u ng=1 ; a quarter of the ref side's current, long against leakage
 xraise_diode raise_diode raise_diode vin vin sg13_lv_pmos w=0.5u l=4u ng=1
-xraise raise_mid raise_diode vin vin sg13_lv_pmos w=0.5u l=4u ng=1 ; up to 0.5 ua into the ramp
+xraise raise_mid raise_diode vin vin sg13_lv_pmos w=0.5u l=4u ng=1 ; up to 0.25 ua into the ramp
 xraise_cap raise_mid vss cap_cmim w=18.3e-6 l=18.3e-6 ; 0.5 pf, holds half a clock of that current
 xraise_n raise_n phase2 tracking_n vin vss sg13g2_nand2_1
-xraise_on ramp raise_n raise_mid vin sg13_lv_pmos w=0.5u l=1u ng=1 ; off while tracking
+xraise_on step raise_n raise_mid vin sg13_lv_pmos w=0.5u l=1u ng=1 ; off while tracking
 
 * tracking in overload
 * once the limit holds the output below the ramp, the first stage saturates with out1 far above mir. then a
 * pair compares the ramp with the tap and pulls the ramp down until it sits about 25 mv above the tap, where
 * the third input keeps the loop asking for more than the limit gives. it only pulls down, so when the
 * overload ends the output climbs back along the pump's slope instead of riding the ramp up.
-xsaturated_sense saturated_diode out1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xsaturated_sense saturated_diode out1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1
 xsaturated_diode saturated_diode saturated_diode vin vin sg13_lv_pmos w=0.5u l=2u ng=1
 xsaturated_copy detect saturated_diode vin vin sg13_lv_pmos w=0.5u l=2u ng=1
-xsaturated_mir detect mir vss vss sg13_lv_nmos w=1.2u l=2u ng=1 ; eight times xsaturated_sense, so detect rises with out1 about 70 mv above mir
+xsaturated_mir detect mir vss vss sg13_lv_nmos w=2u l=2u ng=4 ; eight times xsaturated_sense, so detect rises with out1 about 70 mv above mir
 xdetect_n detect_n detect vin vss sg13g2_inv_1
 xtracking tracking detect_n cal_n vin vss sg13g2_nor2b_1
 xtracking_n tracking_n tracking vin vss sg13g2_inv_1
