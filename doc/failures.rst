@@ -571,3 +571,48 @@ CI ran over 30 minutes
    draws, which brought a draw from about 31 s to 20 s. The next clean-clone
    run took 30 minutes and 1 second (22.4 minutes of rows, 7.2 of faults),
    one second over the aim.
+
+The loop rode on the shared bias line
+   A 0.25 pF capacitor from the current limit's sense node into nb held
+   62 degrees at tt, 200 mOhm and 5 mA. Removed, the margin fell to 44.5
+   degrees at tt and 6.9 at ff_cold, because stage 2's gain on the ESR
+   plateau rose to about 36 at ff_cold and the stage-2 output peaked with
+   the gate follower. A network of 110 kOhm rppd and 60 pF from out2 to VIN
+   now sets stage 2's gain above about 25 kHz as a transconductance from
+   the bias times an rppd, and damps that peak. The stage-1 lag network moved
+   from 30 kOhm and 17.5 pF (pole near 80 kHz) to 70 kOhm and 2.4 pF (pole
+   near 0.4 MHz, zero near 0.9 MHz), so that no load crosses in its dip, and
+   a 3.75 pF feedforward capacitor across the divider cancels the pole that
+   the input pair's capacitance makes with its 10 kOhm near 4 MHz.
+
+Two lag networks stacked at light load
+   With the out2 network added and the old stage-1 doublet kept, the margin
+   at 50 to 200 uA fell to 21.7 to 24.5 degrees. Without the stage-1 lag
+   resistor the stage-1 pole landed near 5 MHz and ff_cold at 200 mOhm fell
+   to 19 to 37 degrees. The lag network kept, moved to about 1 MHz, with the
+   feedforward capacitor, gave at least 58.7 degrees at the nine corners.
+
+Operating-point term over its limit after the follower was widened
+   The wider gate follower read 5.09 mV at ff_hot and 0.05 mA, over 4 mV,
+   because stage 2's gain device had 5 um fingers against the sense device's
+   2.5 um, and the PMOS load left saturation with out2 at 0.97 V. Equal
+   finger widths and a load three times wider brought it to 2.77 mV at most.
+
+out2 near its floor
+   out2 sat 15 mV above its 0.1 V floor at ss_bcs and 5 mA. A follower of
+   200 um by 1 um raised out2 to 0.150 V, and 300 um by 1 um in 20 um fingers
+   to 0.148 V. Fingers of 10 um have the lower threshold in this kit, and
+   300 um by 0.5 um in 10 um fingers gave 0.182 V, which was kept.
+
+The model's calibration error was the transistors' own
+   ``model_cal`` took its regulation shift from fb minus ref of the whole
+   regulator at code 16, and left the loop's parameters at their defaults.
+   It now builds two block decks from ``ldo_analog`` itself, with the same
+   instances in the same order so that each draw's mismatch lands on the
+   same devices, and takes the shift, the trim weights, the calibration gain
+   and the comparator offset from them. A first regulating sweep in the
+   stage-1 deck, run after the calibration runs, landed in other DC
+   solutions of stage 1 (wells 20 to 70 mV with the tail at 0.40 to 0.72 V)
+   and read 3.07 mV against 1.69 mV from ``ldo_cal``. The regulating sweep
+   moved to the stage-2 deck, every sweep starts three points early and
+   refuses jumps, and the AC gain is checked against the DC slope.
