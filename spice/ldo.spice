@@ -24,9 +24,10 @@ xdac vin vss nb t0 t1 t2 t3 t4 mir out1 cal trim_dac
 xcmp vin vss cmp_clk out1 mir cmp comparator
 xstage2 vin vss pb out1 out2 cal mir ea_stage2
 xbuffer vin vss pb nb out2 gate cal gate_buffer
+* the limit's flag drives nothing now, and stays as the margin that the start benches watch
 xlimit vin vss nb gate gate limiting current_limit
 
-* soft start on the reference side of the first stage
+* soft start on the reference side of the first stage, tracking the tap while the limit holds the output
 xsoft vin vss pb clk_b cal ref tap tail mir out1 ramp soft_start
 
 * output

@@ -55,15 +55,17 @@ xramp_cap ramp vss cap_cmim w=44.7e-6 l=44.7e-6 ; 3 pf
 * a trickle from the bias holds the ramp at vin when the clock stops, and gives its nodes a dc path
 xkeep ramp pb vin vin sg13_lv_pmos w=0.15u l=80u ng=1 ; about 10 na, a tenth of the pump's rate
 
-* ramp at vss during calibration and about a microsecond after it
-* release moves the tail from the reference down to the output's level and empties the third input's
-* channel, which would pull its gate a few hundred millivolts below vss if it were let go at once
+* ramp on the tap during calibration and about a microsecond after it
+* the ramp starts where the output is, at 0 v from cold and partway up after a short en-low pulse, so the
+* loop neither waits with the pass device off nor kicks when the ramp catches up. release moves the tail
+* from the reference down to the output's level and empties the third input's channel, which would pull
+* its gate a few hundred millivolts below the tap if it were let go at once.
 xdelay_up delayed cal_n vin vin sg13_lv_pmos w=1u l=0.13u ng=1 ; raises the hold at once with cal
 xdelay_down delayed cal_n vss vss sg13_lv_nmos w=0.15u l=30u ng=1 ; under 1 ua, lets the hold go after about a microsecond
 xdelay_cap delayed vss cap_cmim w=18.3e-6 l=18.3e-6 ; 0.5 pf
 xheld held delayed vin vss sg13g2_buf_1
 xhold ramp held hold_mid vss sg13_lv_nmos w=0.5u l=1u ng=1 ; stacked, because an nmos leaks about 10 na a micron when hot
-xhold_low hold_mid held vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ; stacked
+xhold_low hold_mid held tap vss sg13_lv_nmos w=0.5u l=1u ng=1 ; stacked
 
 * past ref
 * the ref side of this pair grows as e to the ramp's distance past ref, and its current is added to the
@@ -89,21 +91,22 @@ xraise_n raise_n phase2 tracking_n vin vss sg13g2_nand2_1
 xraise_on step raise_n raise_mid vin sg13_lv_pmos w=0.5u l=1u ng=1 ; off while tracking
 
 * tracking in overload
-* once the limit holds the output below the ramp, the first stage saturates with out1 far above mir. then a
-* pair compares the ramp with the tap and pulls the ramp down until it sits about 25 mv above the tap, where
+* once the limit holds the output below the ramp, the first stage saturates with out1 far above mir, which a
+* small pair detects. then a second pair compares the ramp with the tap and pulls the ramp down until it sits about 40 mv above the tap, where
 * the third input keeps the loop asking for more than the limit gives. it only pulls down, so when the
 * overload ends the output climbs back along the pump's slope instead of riding the ramp up.
-xsaturated_sense saturated_diode out1 vss vss sg13_lv_nmos w=0.5u l=4u ng=1
-xsaturated_diode saturated_diode saturated_diode vin vin sg13_lv_pmos w=0.5u l=2u ng=1
-xsaturated_copy detect saturated_diode vin vin sg13_lv_pmos w=0.5u l=2u ng=1
-xsaturated_mir detect mir vss vss sg13_lv_nmos w=2u l=2u ng=4 ; eight times xsaturated_sense, so detect rises with out1 about 70 mv above mir
+xsaturated_source saturated_tail pb vin vin sg13_lv_pmos w=0.4u l=4u ng=1 ; about 0.5 ua
+xsaturated_out1 saturated_diode out1 saturated_tail saturated_tail sg13_lv_pmos w=0.5u l=1u ng=1 ; small, so out1 carries little more load
+xsaturated_mir detect mir saturated_tail saturated_tail sg13_lv_pmos w=0.5u l=1u ng=1
+xsaturated_diode saturated_diode saturated_diode vss vss sg13_lv_nmos w=1u l=2u ng=1
+xsaturated_sink detect saturated_diode vss vss sg13_lv_nmos w=3u l=2u ng=3 ; three times the diode, so detect rises with out1 about 40 mv above mir
 xdetect_n detect_n detect vin vss sg13g2_inv_1
 xtracking tracking detect_n cal_n vin vss sg13g2_nor2b_1
 xtracking_n tracking_n tracking vin vss sg13g2_inv_1
 xtrack_source track_tail pb vin vin sg13_lv_pmos w=0.8u l=2u ng=1 ; 2 ua
 xtrack_switch track_top tracking_n track_tail vin sg13_lv_pmos w=1u l=0.13u ng=1
 xtrack_tap surplus tap track_top track_top sg13_lv_pmos w=2u l=2u ng=1
-xtrack_ramp ramp_side ramp track_top track_top sg13_lv_pmos w=4u l=2u ng=2 ; twice xtrack_tap, so the pair balances 25 mv above the tap
+xtrack_ramp ramp_side ramp track_top track_top sg13_lv_pmos w=8u l=2u ng=4 ; four times xtrack_tap, so the pair balances 35 to 45 mv above the tap
 xtrack_diode ramp_side ramp_side vss vss sg13_lv_nmos w=1u l=2u ng=1
 xtrack_mirror surplus ramp_side vss vss sg13_lv_nmos w=1u l=2u ng=1
 xsurplus surplus surplus vss vss sg13_lv_nmos w=1u l=2u ng=1 ; takes the tap side's surplus
