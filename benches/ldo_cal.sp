@@ -9,8 +9,9 @@ ven en_source 0 PWL(0 0 8u 0 8.01u {vdd})
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3
-option reltol=1e-3
+* the whole-circuit transient runs at a relative tolerance of 1e-3, with a 1e12 ohm shunt at every node
+* that carries the well pnps through at ss_cold, where the integration stopped without it
+option reltol=1e-3 rshunt=1e12
 
 save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
 + v(xldo.limiting) v(xldo.ramp)

@@ -55,14 +55,14 @@ xramp_cap ramp vss cap_cmim w=44.7e-6 l=44.7e-6 ; 3 pf
 * a trickle from the bias holds the ramp at vin when the clock stops, and gives its nodes a dc path
 xkeep ramp pb vin vin sg13_lv_pmos w=0.15u l=80u ng=1 ; about 10 na, a tenth of the pump's rate
 
-* ramp on the tap during calibration and about a microsecond after it
+* ramp on the tap during calibration and about 3 us after it
 * the ramp starts where the output is, at 0 v from cold and partway up after a short en-low pulse, so the
 * loop neither waits with the pass device off nor kicks when the ramp catches up. release moves the tail
 * from the reference down to the output's level and empties the third input's channel, which would pull
 * its gate a few hundred millivolts below the tap if it were let go at once.
 xdelay_up delayed cal_n vin vin sg13_lv_pmos w=1u l=0.13u ng=1 ; raises the hold at once with cal
-xdelay_down delayed cal_n vss vss sg13_lv_nmos w=0.15u l=30u ng=1 ; under 1 ua, lets the hold go after about a microsecond
-xdelay_cap delayed vss cap_cmim w=18.3e-6 l=18.3e-6 ; 0.5 pf
+xdelay_down delayed cal_n vss vss sg13_lv_nmos w=0.15u l=30u ng=1 ; under 1 ua, lets the hold go after about 3 us
+xdelay_cap delayed vss cap_cmim w=31.6e-6 l=31.6e-6 ; 1.5 pf
 xheld held delayed vin vss sg13g2_buf_1
 xhold ramp held hold_mid vss sg13_lv_nmos w=0.5u l=1u ng=1 ; stacked, because an nmos leaks about 10 na a micron when hot
 xhold_low hold_mid held tap vss sg13_lv_nmos w=0.5u l=1u ng=1 ; stacked
@@ -101,7 +101,13 @@ xsaturated_mir detect mir saturated_tail saturated_tail sg13_lv_pmos w=0.5u l=1u
 xsaturated_diode saturated_diode saturated_diode vss vss sg13_lv_nmos w=1u l=2u ng=1
 xsaturated_sink detect saturated_diode vss vss sg13_lv_nmos w=3u l=2u ng=3 ; three times the diode, so detect rises with out1 about 40 mv above mir
 xdetect_n detect_n detect vin vss sg13g2_inv_1
-xtracking tracking detect_n cal_n vin vss sg13g2_nor2b_1
+xtracking tracking detect_n started vin vss sg13g2_nor2b_1
+
+* tracking only after the first hand-over
+* the loop briefly saturates while the pass device turns on after release, so tracking is armed once the
+* pump has stopped past ref, and cal disarms it. the pump stopping holds the latch set while regulating.
+xstarted started cal started_n vin vss sg13g2_nor2_1
+xstarted_n started_n below_n started vin vss sg13g2_nor2_1
 xtracking_n tracking_n tracking vin vss sg13g2_inv_1
 xtrack_source track_tail pb vin vin sg13_lv_pmos w=0.8u l=2u ng=1 ; 2 ua
 xtrack_switch track_top tracking_n track_tail vin sg13_lv_pmos w=1u l=0.13u ng=1
