@@ -19,15 +19,20 @@ across the load nodes out1 and mir. A current DAC (trim_dac, 5 bits of about
 79 nA a unit) steers current between the two load nodes. The second stage
 (ea_stage2) is an NMOS common source whose PMOS load mirrors a sense device
 on mir, so that it amplifies out1 against mir and rejects the load nodes'
-common mode, with a lag network between the load nodes. A PMOS source
+common mode. Above about 25 kHz its gain is set by 110 kOhm of rppd in series
+with 60 pF from out2 to VIN, a transconductance drawn from the rppd bias
+times an rppd, so the gain spreads little over the corners and the node does
+not peak with the gate follower. A lag network of 70 kOhm and 2.4 pF between
+the load nodes halves stage 1's gain above about 1 MHz. A PMOS source
 follower (gate_buffer) drives the gate of the 6000 um by 0.25 um PMOS pass
-device. The divider (rppd, 0.5 V at its tap
-for 0.85 V) closes the loop through fb_select, which puts both amplifier
+device. The divider (rppd, 0.5 V at its tap for 0.85 V, with 3.75 pF across
+its upper part) closes the loop through fb_select, which puts both amplifier
 inputs on REF while the logic calibrates. current_limit clamps the pass
 gate from a replica with a reference taken from a gate-source voltage over
-rppd, soft_start sets the output's slope at start-up, the bleeder draws
-1 mA from the output during the start, and the bias block provides the
-currents and the bias_ok flag.
+rppd, soft_start raises the loop's target on a clocked linear ramp at
+start-up and holds it near the output in an overload, the bleeder draws
+1 mA from the output once the ramp is past REF, and the bias block provides
+the currents and the bias_ok flag.
 
 During calibration the pass device is off, both inputs sit on REF, the gain
 resistor is open so that stage 1 reads at a gain of about 43, and a clocked
@@ -199,15 +204,29 @@ tt (40.7 at ff_hot, 46.6 at ss_cold), the lag network is open with both
 plates of its capacitor at mir, out2 is held at VIN, and a half-unit sink on out1
 centres the search on the comparator's flip.
 
-At release a soft start raises the loop's target from 0 V. A charge-sharing
-pump, clocked at 2 MHz, moves a ramp node by a fixed capacitor ratio of its
-distance to VIN at each clock, and a third input device on the reference side
-of stage 1 takes the lower of the ramp and REF. The output therefore rises at
-a slope set by the clock and a capacitor ratio, and the reference device
-takes over without a step. Release lasts 128 cycles and the hold 32 more.
-At ff_hot and 5 mA the current limit holds the ramp back, and the output
-comes within 1 % during the hold, 5.5 us before ready rises. The bleeder
-turns off over about 1 us at the end of the hold.
+At release a soft start raises the loop's target from the tap's level. A
+third input on the reference side of stage 1, a copy of the reference-side
+composite in its own well, takes the lower of a ramp and REF, so the loop
+follows the ramp and REF takes over without a step. The ramp is a counted,
+linear one. At each 2 MHz clock a 78 fF capacitor, charged to a filtered copy
+of REF, is stacked on a follower of the ramp's step node and shares its
+charge with 3 pF there, so every clock moves the same charge whatever the
+ramp's level, and the slope is REF times the clock times a capacitor ratio,
+about 8.5 V/ms at the tap. Two RC sections of 1.5 us smooth the steps. Once
+the ramp passes REF a small pair adds a current that grows with its distance
+past REF, which speeds the ramp as its share of stage 1 falls in the
+hand-over, then takes it on to VIN, where the third input is off while
+regulating. The input current stays under the current limit's flag through
+the start at every corner, and the flag acts on nothing. The bleeder waits
+for the ramp to pass mid-supply and turns on and off over about 1 us.
+Release lasts 128 cycles and the hold 32 more.
+
+In an overload the current limit alone holds the pass current. When out1
+sits far above mir, a small pair flags the first stage as saturated, and a
+second pair pulls the ramp down, continuously and only downward, until it
+sits about 40 mV above the tap. The loop then still asks for more than the
+limit gives, so the pass device stays on, and when the overload ends the
+output climbs back at the pump's slope.
 
 With en tied to VIN, after a step to 0.9 V and a 1 V/ms ramp and after a
 fast step, the output error after calibration is 0.73 mV (``ldo_cal_ramp``,
@@ -339,22 +358,25 @@ Here b_k are the trim bits, u_k their weights in units, v_ramp the soft
 start's ramp toward REF, and v_n stage 1's input noise (white and flicker).
 The pass device is off while cal is high or en is low.
 
-No parameter is typed in. ``model_psrr`` runs, at each corner, a whole-circuit
-operating point at 5 mA and block benches biased from it: stage 1 (with the
-trim DAC, comparator, stage 2's input and the soft start) for a1, its pole,
-beta, the supply's path to out1 minus mir and to mir, and the input noise;
-stage 2, the gate buffer and the pass device with out1, mir and VOUT held,
-for a2, the lag network, stage 2's common-mode gain (out1 and mir driven
-together), the buffer pole, the share of VIN at the gate, gm and gds. It then runs the transistor
-circuit's PSRR and noise and the model's, side by side. ``model_cal`` measures
-each mismatch draw in place, in a deck that instantiates the regulator exactly
-as the whole-circuit benches do, so that the kit's per-device mismatch falls
-on the same devices for the same seed: the input offset at mid-scale and each
-bit's weight from the input at which out1 equals mir, the calibration gain
-from the slope there, the comparator's offset from a strobed ramp, and the
-shift from calibration to regulation and the divider ratio from one
-regulating operating point. It then runs the model with ``rtl/cal_fsm.sv``
-through d_cosim for 140 us.
+No parameter is typed in, and no operating point of the whole regulator
+enters the model. ``limora/loop.py`` builds two block decks from
+``ldo_analog`` itself, with the same instances in the same order, so that
+the kit's per-device mismatch falls on the same devices as in the
+whole-circuit benches for the same seed. The stage-1 deck holds out2 and the
+output, and gives a1, its pole, beta, the supply's path to out1 minus mir
+and to mir, and the input noise. The stage-2 deck drives out1 and mir from
+sources with the divider on its own source, finds where the output sits at
+0.85 V, and gives a2, the lag network, stage 2's common-mode gain, the
+buffer pole, the share of VIN at the gate, gm and gds. ``model_psrr`` fits
+the model from both decks at each corner and runs the transistor circuit's
+PSRR and noise beside the model's, the whole regulator serving only as that
+reference. ``model_cal`` uses the same decks on each mismatch draw: the
+input offset at mid-scale and each bit's weight from the input at which
+out1 equals mir, the calibration gain from the slope there, the comparator's
+offset from strobed ramps, and the shift from calibration to regulation as
+the divider ratio times the block output at code 16, less 0.5 V and the
+calibration-state imbalance at code 16. It then runs the model with
+``rtl/cal_fsm.sv`` through d_cosim for 140 us.
 
 Agreement with the transistors at 100 kHz and 5 mA (``model_psrr``, CI run;
 transistors extracted):
@@ -412,21 +434,26 @@ Logic bench and flow
 the loop model, with its own offsets and loads, and checks each case against
 its expected outcome: strobes at clock edges 12, 15, 18, 21 and 24, each one
 cycle long; cal falling and start rising at edge 25; start falling and ready
-rising at edge 185; the final code within one step of the ideal code for the
-offset (0 or 31 beyond the range); no code change after release; no output at
-an unknown level; every reset asynchronous. The model runs with a trim step
-of 0.64 mV and a calibration gain of 33 here.
+rising at edge 185; the final code exactly the ideal code for the offset (0
+or 31 beyond the range); no code change after release; no output at an
+unknown level; every reset asynchronous. Where the comparator's threshold
+falls within its switching edge of a code (0.024 steps), both codes beside
+it are accepted, and one case sits there on purpose. A least significant
+trim bit stuck at 0 fails 13 of the 27 cases (planted fault
+fsm_trim_lsb_stuck). The model runs with a trim step of 0.64 mV and a
+calibration gain of 33 here.
 
 =============================== ================================================= ==========
 Case                            Expected outcome                                  Result
 =============================== ================================================= ==========
-Offsets -25 to +25 mV (14)      codes 31 to 0, saturated beyond the trim range    pass
-Comparator offset 18 mV         code 10, as without it                            pass
-Comparator deciding late        decision 420 ns after the strobe, codes 10, 23    pass
-en low 1 us in each phase (6)   restart, code 19, output regulated                pass
-bias_ok low 2 us, regulating    restart with no unknown output, code 7            pass
-No arrival (output shorted)     release and hold end on their counts              pass
-No clock                        cal stays high, pass device off, vout at 0 V      pass
+Offsets -25 to +25 mV (14)      codes 31 to 0, saturated beyond the trim range    @FSM@
+Offset +2.24 mV                 threshold on code 12, code 11 or 12               @FSM@
+Comparator offset 18 mV         the code without it                               @FSM@
+Comparator deciding late (2)    decision 420 ns after the strobe, exact codes     @FSM@
+en low 1 us in each phase (6)   restart, exact code, output regulated             @FSM@
+bias_ok low 2 us, regulating    restart with no unknown output, exact code        @FSM@
+No arrival (output shorted)     release and hold end on their counts              @FSM@
+No clock                        cal stays high, pass device off, vout at 0 V      @FSM@
 =============================== ================================================= ==========
 
 ready marks the end of the start-up sequence, not regulation: with the

@@ -260,9 +260,9 @@ def stage2_deck(header, netlist, ports, vdd):
         f".include {header}",
         f".include {netlist}",
         regulator("ldo_stage2", ports, rewire={"ea_stage2": {"in": "stage2_in", "mir": "stage2_mir"}},
-                  exposed=["stage2_in", "stage2_mir"]),
+                  exposed=["stage2_in", "stage2_mir", "ramp"]),
         "* the first instance, as the regulator is in the whole-circuit decks",
-        "xldo " + REGULATOR_PORTS.format(sense="sense") + " stage2_in stage2_mir ldo_stage2",
+        "xldo " + REGULATOR_PORTS.format(sense="sense") + " stage2_in stage2_mir ramp ldo_stage2",
         *common_lines(vdd, 16, 0),
         "vcmpclk cmp_clk_d 0 0",
         "",
@@ -271,6 +271,10 @@ def stage2_deck(header, netlist, ports, vdd):
         "vstage2_in stage2_in stage2_mir 0 ac 0",
         f"vvout vout 0 {TARGET} ac 0",
         f"vsense sense 0 {TARGET}",
+        "",
+        "* the soft start's ramp at vin, where it rests while regulating. stage 1 runs open here, so the",
+        "* sweeps put out1 far from mir, and the overload tracker would otherwise pull the ramp onto the tap",
+        "vramp ramp vin 0",
         ".end",
     ]) + "\n"
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Datasheet curves from the run folders of a sign-off run.
 
-Writes doc/plots/startup.png, load_step.png and loop_gain.png from the
-typical-corner runs of ldo_cal, load_step and stability. The folder names
+Writes doc/plots/startup.png and load_step.png from the typical-corner
+runs of ldo_cal and load_step. The folder names
 follow signoff's spec/BENCH/RUN layout under the given run root.
 """
 import argparse
@@ -17,7 +17,6 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from limora.stability import tian_loop_gain  # noqa: E402
 from limora.wrdata import read_table  # noqa: E402
 
 
@@ -75,36 +74,13 @@ def load_step(root, out):
     figure.savefig(out / "load_step.png", dpi=90)
 
 
-def loop_gain(root, out):
-    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
-    for run, label in (("tt_esr_20m_iload_5m", "5 mA, 20 mOhm"), ("tt_esr_200m_iload_5m", "5 mA, 200 mOhm"),
-                       ("tt_esr_20m_iload_50u", "0.05 mA, 20 mOhm")):
-        folder = find(root, "stability", run)
-        _, voltage = read_table(folder / "stability_v.txt", ("frequency", None, None, None, None))
-        _, current = read_table(folder / "stability_i.txt", ("frequency", None, None, None, None))
-        gain = tian_loop_gain(voltage[:, 1] + 1j * voltage[:, 2], voltage[:, 3] + 1j * voltage[:, 4],
-                              current[:, 1] + 1j * current[:, 2], current[:, 3] + 1j * current[:, 4])
-        magnitude.semilogx(voltage[:, 0], 20 * np.log10(np.abs(gain)), label=label)
-        phase.semilogx(voltage[:, 0], np.degrees(np.unwrap(np.angle(gain))), label=label)
-    magnitude.axhline(0, color="k", lw=0.5)
-    magnitude.set_ylabel("loop gain (dB)")
-    magnitude.set_title("Loop gain by Tian's method, tt (ea_core extracted)")
-    magnitude.legend(fontsize=8)
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    for axis in (magnitude, phase):
-        axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(out / "loop_gain.png", dpi=90)
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("root", type=Path, help="signoff's folder for the configuration, e.g. build/signoff/limora")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
-    for plot in (startup, load_step, loop_gain):
+    for plot in (startup, load_step):
         plot(args.root, args.out)
 
 

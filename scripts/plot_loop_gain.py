@@ -67,7 +67,7 @@ def main():
     magnitude.set_ylim(-60, 80)
     magnitude.set_ylabel("loop gain (dB)")
     magnitude.set_title("Loop gain at each corner's worst point (make loop-gain)")
-    magnitude.legend(fontsize=6)
+    magnitude.legend(fontsize=6, loc="lower left")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):

@@ -70,9 +70,14 @@ kit's Python, Magic, netgen, the IHP SG13G2 kit under `PDK_ROOT` and the
 environment under `build/`:
 
 ```
-make demo     # installs the Python packages, builds the logic, runs the whole circuit at typical
-make check    # the tests: pytest, the layout, then signoff run on every configuration; what .ci/run calls
+make demo     # installs the Python packages, builds the logic, the model and the layout, runs the whole circuit at typical
+make check    # the tests: pytest, then signoff run on every configuration; what .ci/run calls
 ```
+
+Each target builds the views that it simulates (`make views`: the logic's
+co-simulation image, the compiled model and ea_core's GDS) and remakes them
+only when their sources change. `.ci/run` starts `make demo` first and runs it
+on one core beside `make check`, and fails if either fails.
 
 On 8 cores `.ci/run` on a clean clone took 30 minutes and 1 second for this
 edition (192 CPU minutes), ending SIGNOFF PASS for ea_core and SIGNOFF OPEN
@@ -82,9 +87,12 @@ for the regulator, whose one open row of the specification stands in
 `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, and
 `make gmid` writes the gm/ID tables that the sizes come from. `make layout`
 draws ea_core into `build/gds/`. Runs too long for CI, whose results are in the
-datasheet: `make crossings` (each block's shortest bench at the crossings of
-the ranges), `make offsets` (offset before and after trim over 30 draws at
-tt), `make mismatch` (the whole circuit on 6 samples at ss_cold and ff_hot)
+datasheet: `make crossings` (the blocks' benches and the whole circuit's
+start and overload at the crossings of the ranges), `make loop-gain` (the
+loop at every corner and crossing, and the plot of each corner's worst
+point), `make trim-margin` (the loop at trim codes 0, 16 and 31 at the fast
+cold corners), `make offsets` (offset before and after trim over 30 draws at
+tt), `make mismatch` (the whole circuit on 6 samples at ss_cold and ff_hot),
 `make noise-breakdown`, `make body-drive` (gm per microampere with and
 without the body drive) and `make model-plots` (the model's PSRR and noise
 curves beside the transistors').
@@ -93,7 +101,9 @@ curves beside the transistors').
 
 The project needs the `signoff` command, which judges the benches against the
 specification's rows in `signoff/limora.limits.toml` (a locked copy) and the
-project's own rows in `signoff/limora.toml`. Its last line is the verdict,
+project's own rows in `signoff/limora.toml`. `signoff/limora_cold.toml`
+holds the loop's phase margin at ff, -40 C and 1.32 V with bcs and with wcs
+passives, the worst corners for stability, in CI. Each run's last line is the verdict,
 and only SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
 the verdict is SIGNOFF OPEN.
 
