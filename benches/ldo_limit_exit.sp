@@ -14,10 +14,10 @@ rshort short_bottom 0 5
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3. at ss_cold it stopped just after
-* release with a time step too small at a well pnp, by gear alone and by the trapezoidal rule alike, and a
-* 1e12 ohm shunt at every node carries it through
-option reltol=1e-3 rshunt=1e12
+* the short turns the reference-side input off, and the well pnp beside it then stopped gear integration
+* with a time step too small at every corner, so this deck integrates by the trapezoidal rule at a
+* relative tolerance of 5e-4 with a 1e12 ohm shunt at every node
+option reltol=5e-4 method=trap rshunt=1e12
 
 save v(vout) i(vin) v(xldo.ramp) v(xldo.limiting) v(xldo.gate) v(xldo.xsoft.tracking)
 * the supply starts at 0 v, so the run starts from rest instead of an operating point, which fails at ss_cold

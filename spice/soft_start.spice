@@ -21,7 +21,7 @@ xsample_cap sample vss cap_cmim w=57.7e-6 l=57.7e-6 ; 5 pf
 * bootstrapped charge pump
 * cs takes the sampled ref in phase 1 and is stacked on a copy of the step node in phase 2, so every clock
 * moves the same charge whatever the ramp's level, and the slope is ref times f times cs over the ramp's
-* capacitance, about 8.5 v/ms at the tap. the pump waits while cal is high and stops once the ramp is past ref.
+* capacitance, about 9 v/ms at the tap. the pump waits while cal is high and stops once the ramp is past ref.
 xtop_n top charge sample vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xtop_p top charge_n sample vin sg13_lv_pmos w=0.5u l=0.13u ng=1
 xbottom bottom charge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
