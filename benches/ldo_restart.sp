@@ -9,9 +9,9 @@ ven en_source 0 PWL(0 0 8u 0 8.01u {vdd} 105u {vdd} 105.01u 0 110u 0 110.01u {vd
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3, with a 1e12 ohm shunt at every node
-* that carries the well pnps through where the integration can stop
-option reltol=1e-3 rshunt=1e12
+* the whole-circuit transient runs at a relative tolerance of 1e-3, with a 1e10 ohm shunt at every node,
+* as in ldo_cal, which carries the well pnps through where the integration can stop
+option reltol=1e-3 rshunt=1e10
 
 save v(vout) v(vin) i(vin) v(cal_d) v(xldo.limiting) v(xldo.ramp)
 * the supply starts at 0 v, so the run starts from rest instead of an operating point, which fails at ss_cold

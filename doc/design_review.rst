@@ -300,9 +300,8 @@ together, and each finding below was checked with a run.
      - ``model_cal`` measures each draw in place, in a deck that places the
        regulator exactly as the whole-circuit benches do, with the logic
        replaced by sources, which draw nothing.
-     - ``model_cal`` row model_vout_error (30 draws at tt). On draws 1 to 6
-       the model's trim code equals ``ldo_cal``'s, and the output errors
-       differ by 0.015 to 0.026 mV.
+     - ``model_cal`` row model_vout_error (30 draws at tt). The measurement
+       in place was replaced by block decks (finding 33 below).
    * - 25
      - The trim DAC slips first tried (bit 4's steering switches swapped,
        bit 4's lower devices at 2 um length) would not move the model's
@@ -339,3 +338,138 @@ together, and each finding below was checked with a run.
        node shunt for their operating points, and ``model_cal`` reads its
        balance and its comparator in fewer points.
      - ``.ci/run`` on a clean clone: 30.0 minutes wall (30 min 1 s, one second over the aim) on 8 cores, 192 CPU minutes, exit 0.
+
+Review of the drawn and modelled edition
+----------------------------------------
+
+The edition with ea_core drawn and the loop model in place was read with loop
+gains and start-up waveforms at the corners and at ff, -40 C, 1.32 V, with
+the drawn core's extraction, and with its verification read for what it
+shows. Findings 29 to 34 and 36 to 40 are below; finding 35, on the drawn
+core's routing, is repaired with the drawing of the next blocks. Figures are
+from the runs named in the last column, on this edition's circuit, with
+ea_core extracted and the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - 29
+     - ff_cold, 200 mOhm, 5 mA: 11.9 degrees of phase margin, the ESR
+       plateau of the loop gain crossing 0 dB near 5 MHz. Stage 2's gain
+       spread 8.4 dB over the corners, and its output peaked 4.6 dB with the
+       gate follower from 1 to 4 MHz.
+     - critical
+     - Stage 2's gain above about 25 kHz is set by 110 kOhm of rppd in
+       series with 60 pF from out2 to VIN, a transconductance from the bias
+       times an rppd, which also damps the out2 peak. The stage-1 lag network
+       sits near 1 MHz, and a 3.75 pF capacitor across the divider's upper
+       part cancels the pole of the input pair's capacitance with its
+       10 kOhm. Stage 2's gain at 1 MHz spreads 3.9 dB over the nine corners.
+     - Rows phase_margin and phase_margin_grid at tt, ss_cold and ff_hot,
+       and phase_margin_cold at ff_cold and ff_cold_wcs
+       (``signoff/limora_cold.toml``), at 0.05, 0.2, 0.5 and 5 mA and 20,
+       100 and 200 mOhm. @PM29@
+   * - 30
+     - A 0.25 pF capacitor from the current limit's sense node into nb held
+       the margin at tt (44.5 degrees without it, 6.9 at ff_cold), and nb
+       reached the trim DAC, the limit's reference and the bias_ok replica.
+     - major
+     - The capacitor is gone, and the compensation of finding 29 lives in
+       stage 2 and the divider.
+     - ``make trim-margin`` (codes 0, 16 and 31 at ff_cold and ff_cold_wcs):
+       @PM30@
+   * - 31
+     - 0.5 mA, 20 mOhm crossed at the lag doublet's maximum lag (52.7
+       degrees at tt, 51.1 at ss_cold), and 0.2 mA about a degree lower.
+     - major
+     - The stage-1 lag network moved from 80 kHz and 270 kHz to about
+       0.4 and 0.9 MHz, above every light-load crossover.
+     - Row phase_margin_grid at 0.2 mA at every corner. @PM31@
+   * - 32
+     - The soft start's pump asked for 35 to 40 mA at start-up against a
+       flag at 22 to 27 mA, and the loop relaxed with 0.4 to 40 mA bursts
+       every 1.5 us at ff_hot and tt. Enable read 87 us at ff_hot.
+     - major
+     - A counted linear ramp: a 78 fF capacitor charged to a filtered copy
+       of REF and stacked on the ramp's step node each clock, so the slope
+       is REF times the clock times a capacitor ratio, smoothed by two RC
+       sections. The flag no longer acts on the ramp.
+     - Rows start_flag_rises, start_inrush, start_monotonic and
+       enable_time at every corner and both loads; ``make crossings``.
+       @START32@
+   * - 33
+     - ``model_cal`` set the model's regulation shift from the whole
+       transistor regulator at code 16 and left the loop's parameters at
+       their defaults, so its agreement with ``ldo_cal`` showed the code
+       choice only.
+     - major
+     - Each draw's offsets, trim weights, calibration gain, comparator
+       offset and regulation shift come from a stage-1 and a stage-2 block
+       deck with that draw, and the loop's parameters from the same decks
+       as ``model_psrr``. No operating point of the whole regulator enters
+       the model.
+     - Row model_vout_error on 30 draws at tt. @MODEL33@
+   * - 34
+     - Figures from earlier circuits stood as the edition's: the crossings'
+       current limit, the 30-draw model error, the model's curves, two
+       pending figures and two review figures.
+     - major
+     - Every figure of the datasheet, the README, this review and
+       ``signoff/pending`` comes from one named run of this circuit.
+     - ``make crossings``, ``make mismatch``, ``make noise-breakdown``,
+       ``make model-plots``, ``make loop-gain`` and the CI run, each named
+       beside its figures.
+   * - 36
+     - ``fsm_bench`` passed a code one step off the ideal, so a least
+       significant bit stuck at 0 passed it.
+     - minor
+     - The bench expects the exact code wherever the model's comparator
+       threshold lies clear of a code by more than its switching edge (0.024
+       steps), and both neighbours only where it does not, with a case that
+       sits on a code.
+     - [[fault]] fsm_trim_lsb_stuck, caught by row fsm_bench (13 of 27
+       cases fail).
+   * - 37
+     - In current limit after regulation the input current swung between
+       about 0 and 39 mA, the pass device turned off for microseconds, and
+       the output recovered in steps.
+     - major
+     - The flag's back-off is gone. A detector of out1 far above mir
+       enables a pair that pulls the ramp down to about 40 mV above the tap,
+       only downward and continuously, so the limit alone holds the current
+       and the output climbs back at the pump's slope.
+     - Rows limit_held_current, limit_held_low, limit_held_high,
+       limit_held_ripple, limit_exit_recovery and limit_exit_peak on
+       ``ldo_limit_exit`` at every corner; restart_inrush on ``ldo_restart``.
+       @LIMIT37@
+   * - 38
+     - The counted ramp's slope window is narrow once the hand-over from the
+       ramp to REF, the flag, the bleeder and the ramp's steps are counted.
+     - critical
+     - Bleeder gated on the ramp passing mid-supply, two smoothing sections,
+       and a pair past REF that speeds the ramp as its share of the first
+       stage falls in the hand-over, then takes it on to VIN.
+     - ``ldo_cal`` enable and inrush at every corner and crossing.
+       @START38@
+   * - 39
+     - Tracking through the stronger third input device aimed the loop about
+       60 mV below the output, and a ramp that followed by one step a clock
+       overshot on exit.
+     - critical
+     - The third input is a copy of the reference-side composite (M1, M2, M3
+       and R in its own well), and the tracker holds the ramp about 40 mV
+       above the tap continuously.
+     - ``ldo_limit_exit`` rows at every corner. @LIMIT39@
+   * - 40
+     - A ramp ending near REF left the third device carrying about 6.6 %
+       at 105 C, 4.6 to 7.3 mV at the output.
+     - major
+     - The ramp goes on to VIN once past REF, so the third input is off
+       while regulating.
+     - Row vout_error at ff_hot. @ERR40@

@@ -616,3 +616,36 @@ The model's calibration error was the transistors' own
    and read 3.07 mV against 1.69 mV from ``ldo_cal``. The regulating sweep
    moved to the stage-2 deck, every sweep starts three points early and
    refuses jumps, and the AC gain is checked against the DC slope.
+
+The soft start was held by the flag, and the loop relaxed in overload
+   The charge-sharing pump asked for 35 to 40 mA at start-up against a flag
+   at 22 to 27 mA, and the flag's back-off pulled the ramp by pulses, so the
+   loop relaxed at start-up and in current limit. The pump now stacks a
+   78 fF capacitor, charged to a filtered copy of REF, on a follower of the
+   ramp's step node each clock, so the slope is a capacitor ratio times REF
+   and the clock. The flag acts on nothing. In overload a detector of out1
+   far above mir arms a pair that pulls the ramp, only downward, to about
+   40 mV above the tap, and the third input is a copy of the reference-side
+   composite, so the loop aims at the output and the limit alone holds the
+   current.
+
+Overload tracking fired at release
+   The loop saturates briefly while the pass device turns on after release,
+   and with tracking armed from release on the detector pulled the ramp
+   onto the tap: at ff_cold and 0.05 mA the output never rose, and at
+   ss_cold and 5 mA it fell back to 0 V. Tracking is armed by a latch once
+   the pump has stopped past REF, and cal disarms it.
+
+The reference-side well pnp stopped the whole-circuit transients
+   With the new stage 2 and soft start together, ``ldo_cal`` at ss_cold and
+   5 mA stopped at 90 us, ``ldo_limit_exit`` at tt at 66.5 us, ``ldo_cal_dip``
+   at 24.5 us and ``ldo_cal_ramp`` (step to 0.9 V) at 218 us, each with a
+   time step too small at the reference-side well pnp, while the ramp's
+   input takes the tail from the reference side. The trapezoidal rule with
+   a 1e12 Ohm shunt at every node stopped as well (``ldo_cal`` at ss_cold,
+   24.5 us). Gear integration with a 1e10 Ohm shunt ran ``ldo_cal``,
+   ``ldo_restart`` and ``ldo_cal_ramp`` through, and the trapezoidal rule
+   with a 1e10 Ohm shunt ran ``ldo_limit_exit`` and ``ldo_cal_dip``, where
+   the other combination stopped (``ldo_cal_ramp`` by the trapezoidal rule
+   at 277 us). 100 pA a volt is under 1 % of the smallest current that
+   charges a node in these decks.
