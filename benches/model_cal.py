@@ -312,12 +312,15 @@ def calibration(blocks, vdd):
         step = (found[1 << k][0] - found[0][0]) / (1 << k)
     nulls = {code: value[0] for code, value in found.items()}
 
-    # comparator at the code nearest balance, with the injection that the weights predict
+    # comparator at the code nearest balance, held at that code's own balance: the weights only
+    # predict where to sweep, since a dac whose bits do not add (a cascode out of saturation, say)
+    # leaves the predicted injection tens of millivolts off, where the latch reads no offset
     weights = [nulls[1 << k] - nulls[0] for k in range(5)]
     predicted = [nulls[0] + sum(w for w, bit in zip(weights, bits(code)) if bit) for code in range(32)]
     nearest = int(np.argmin(np.abs(predicted)))
     blocks.set_code(session, nearest)
-    session.command(f"alter iinject dc={predicted[nearest] / resistance:.9g}")
+    balance = null_input(session, folder, predicted[nearest] / resistance)
+    session.command(f"alter iinject dc={balance[2]:.9g}")
     comparator = comparator_offset(session, folder, vdd)
     session.command("alter iinject dc=0")
     return {

@@ -358,8 +358,11 @@ Here b_k are the trim bits, u_k their weights in units, v_ramp the soft
 start's ramp toward REF, and v_n stage 1's input noise (white and flicker).
 The pass device is off while cal is high or en is low.
 
-No parameter is typed in, and no operating point of the whole regulator
-enters the model. ``limora/loop.py`` builds two block decks from
+Apart from the soft start's slope, no parameter is typed in, and no
+operating point of the whole regulator enters the model. The slope
+(ramp_rate, 25 V/ms at the reference) is still an earlier soft start's,
+against about 9.3 V/ms at the tap on the transistors, so the model's
+start-up timing is not this edition's; its settled output is unaffected. ``limora/loop.py`` builds two block decks from
 ``ldo_analog`` itself, with the same instances in the same order, so that
 the kit's per-device mismatch falls on the same devices as in the
 whole-circuit benches for the same seed. The stage-1 deck holds out2 and the

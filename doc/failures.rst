@@ -649,3 +649,20 @@ The reference-side well pnp stopped the whole-circuit transients
    the other combination stopped (``ldo_cal_ramp`` by the trapezoidal rule
    at 277 us). 100 pA a volt is under 1 % of the smallest current that
    charges a node in these decks.
+
+A faulted draw's comparator ramp sat far from balance
+   With the slipped trim DAC planted, ``model_cal`` set the comparator's
+   injection where the measured bit weights predicted the nearest code's
+   balance. Bit 4's cascode leaves saturation at five times its current, so
+   the bits no longer add, and on one draw of 30 the load nodes sat 40 to
+   120 mV off balance, where one strobe decided high among lows and the
+   bench stopped, so the fault went uncaught. The comparator is now held at
+   the nearest code's own balance, found by a DC sweep about the predicted
+   point; on the six CI draws at tt the codes and output errors are
+   unchanged and the comparator offsets move by at most 0.3 mV.
+
+``make demo`` refused its folder in CI
+   ``.ci/run`` wrote the demo's log into the empty folder that it then gave
+   ``make demo`` as the run folder, and signoff refuses a folder holding
+   files that it did not write. The run now goes into a fresh subfolder.
+
