@@ -29,7 +29,20 @@ xclag held mir cap_cmim w=40e-6 l=40e-6 ; 2.4 pf, pole near 0.4 mhz and zero nea
 * and both plates sit at mir, so the capacitor is empty when out1 meets mir on release
 xlag_switch lag calb held vss sg13_lv_nmos w=10u l=0.13u ng=2 ; well under the 70 kohm in series
 xhold_switch held cal mir vss sg13_lv_nmos w=1u l=0.13u ng=1 ; only tracks mir between trial bits
-xout_hold out calb vin vin sg13_lv_pmos w=4u l=0.13u ng=1 ; holds out2 at vin against the 13 uA of xamp, so release starts with the pass device off
+xout_hold out release vin vin sg13_lv_pmos w=4u l=0.13u ng=1 ; holds out2 at vin against the 13 uA of xamp, so release starts with the pass device off
+
+* out2 held for about a microsecond after release
+* release drops the stage-1 tail from the reference's level to the output's and moves fb from ref to the
+* tap, and for about 150 ns out1 swings far above mir. with out2 let go at once, the gate fell 0.6 v in
+* 90 ns and the pass device drew a 35 ma spike at ss_cold. held until stage 1 has settled, out2 then
+* leaves vin at stage 2's own slew and the loop takes the pass device on with the ramp.
+xrel_p rel cal vin vin sg13_lv_pmos w=0.15u l=20u ng=1 ; long and narrow, a fraction of a microampere, 1.2 us at ss_cold
+xrel_n rel cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; empties the delay at once when cal rises
+xrel_cap rel vss cap_cmim w=18.3e-6 l=18.3e-6 ; 0.5 pf
+xrel_in rel_n rel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic inverter
+xrel_ip rel_n rel vin vin sg13_lv_pmos w=1u l=0.13u ng=1 ; logic inverter
+xrel_on release rel_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; logic inverter, so the hold is on while rel is low
+xrel_op release rel_n vin vin sg13_lv_pmos w=1u l=0.13u ng=1 ; logic inverter
 
 * cal complement
 xinvn calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ; logic inverter
