@@ -23,7 +23,9 @@ common mode. Above about 25 kHz its gain is set by 110 kOhm of rppd in series
 with 60 pF from out2 to VIN, a transconductance drawn from the rppd bias
 times an rppd, so the gain spreads little over the corners and the node does
 not peak with the gate follower. A lag network of 70 kOhm and 2.4 pF between
-the load nodes halves stage 1's gain above about 1 MHz. A PMOS source
+the load nodes halves stage 1's gain above about 1 MHz. Stage 2 holds out2
+at VIN during calibration and for about a microsecond after it, until stage
+1 has settled from release. A PMOS source
 follower (gate_buffer) drives the gate of the 6000 um by 0.25 um PMOS pass
 device. The divider (rppd, 0.5 V at its tap for 0.85 V, with 3.75 pF across
 its upper part) closes the loop through fb_select, which puts both amplifier
@@ -203,6 +205,13 @@ the load nodes is open, so the comparator reads stage 1 at a gain of 43 at
 tt (40.7 at ff_hot, 46.6 at ss_cold), the lag network is open with both
 plates of its capacitor at mir, out2 is held at VIN, and a half-unit sink on out1
 centres the search on the comparator's flip.
+
+Release drops the stage-1 tail from the reference's level to the output's
+and moves fb from REF to the tap, and for about 150 ns out1 swings far above
+mir. Stage 2 therefore keeps out2 at VIN for about a microsecond after cal
+falls (1.2 us at ss_cold), from a slow inverter of its own, and out2 then
+leaves VIN at stage 2's own slew, so the loop turns the pass device on
+along the ramp with no spike of input current.
 
 At release a soft start raises the loop's target from the tap's level. A
 third input on the reference side of stage 1, a copy of the reference-side
@@ -449,14 +458,14 @@ calibration gain of 33 here.
 =============================== ================================================= ==========
 Case                            Expected outcome                                  Result
 =============================== ================================================= ==========
-Offsets -25 to +25 mV (14)      codes 31 to 0, saturated beyond the trim range    @FSM@
-Offset +2.24 mV                 threshold on code 12, code 11 or 12               @FSM@
-Comparator offset 18 mV         the code without it                               @FSM@
-Comparator deciding late (2)    decision 420 ns after the strobe, exact codes     @FSM@
-en low 1 us in each phase (6)   restart, exact code, output regulated             @FSM@
-bias_ok low 2 us, regulating    restart with no unknown output, exact code        @FSM@
-No arrival (output shorted)     release and hold end on their counts              @FSM@
-No clock                        cal stays high, pass device off, vout at 0 V      @FSM@
+Offsets -25 to +25 mV (14)      codes 31 to 0, saturated beyond the trim range    14 pass
+Offset +2.24 mV                 threshold on code 12, code 11 or 12               code 12
+Comparator offset 18 mV         the code without it                               code 10
+Comparator deciding late (2)    decision 420 ns after the strobe, exact codes     2 pass
+en low 1 us in each phase (6)   restart, exact code, output regulated             6 pass
+bias_ok low 2 us, regulating    restart with no unknown output, exact code        code 7
+No arrival (output shorted)     release and hold end on their counts              edge 185
+No clock                        cal stays high, pass device off, vout at 0 V      0.000 mV
 =============================== ================================================= ==========
 
 ready marks the end of the start-up sequence, not regulation: with the

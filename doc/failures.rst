@@ -666,3 +666,16 @@ A faulted draw's comparator ramp sat far from balance
    ``make demo`` as the run folder, and signoff refuses a folder holding
    files that it did not write. The run now goes into a fresh subfolder.
 
+
+The pass device drew a 35 mA spike at release
+   About 90 ns after cal fell the input current rose to 34.8 mA at ss_cold
+   (25.4 mA at tt) for about 100 ns, over the 30 mA start-up row. Release
+   drops the stage-1 tail from the reference's level to the output's and
+   moves fb from REF to the tap, and for about 150 ns out1 swung 0.25 V
+   above mir. Let go at the same edge, out2 fell to 0.03 V and the gate fell
+   0.6 V in 90 ns. Stage 2 now holds out2 at VIN for about a microsecond
+   after release (1.2 us at ss_cold), until stage 1 has settled, and out2
+   then leaves VIN at stage 2's own slew. The start's peak input current
+   fell to 23.3 to 26.0 mA at tt, ss_cold and ff_hot at both loads
+   (``signoff sim signoff/limora.toml ldo_cal``), with the arrival time
+   unchanged to within 0.2 us.
