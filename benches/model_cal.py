@@ -386,7 +386,8 @@ def main():
             calibrated = calibration(blocks, vdd)
         finally:
             blocks.close()
-        card, _ = loop.loop_card(transfers, op, vdd, OUTPUT_ESR)
+        ramp = loop.ramp_rate(folder, header, netlist, vdd)
+        card, _ = loop.loop_card(transfers, op, vdd, OUTPUT_ESR, ramp)
         parameters = model_parameters(calibrated, card, op)
         figures = run_model(folder, vdd, iload, parameters)
     except (ValueError, OSError) as error:
@@ -397,6 +398,7 @@ def main():
     print(f"vout_drift_mv = {figures['vout_drift_mv']:.6g}")
     print(f"trim_code = {figures['trim_code']:.0f}")
     print(f"ready_us = {figures['ready_us']:.6g}")
+    print(f"ramp_rate_v_per_ms = {card['ramp_rate'] * 1e-3:.6g}")
     print(f"drawn_offset_mv = {calibrated['nulls'][16] * 1e3:.6g}")
     print(f"trim_step_mv = {parameters['step'] * 1e3:.6g}")
     for k in range(5):

@@ -183,7 +183,8 @@ def main():
         block, whole = block_op[name], op[f"op_{name}"]
         if abs(block - whole) > OP_TOLERANCE:
             raise MeasurementError(f"block benches put {name} at {block:.4f} V against {whole:.4f} V in the loop")
-    card, errors = loop.loop_card(transfers, block_op, vdd, esr)
+    ramp = loop.ramp_rate(bench.folder, bench.header, bench.netlist, vdd)
+    card, errors = loop.loop_card(transfers, block_op, vdd, esr, ramp)
 
     # stage 1 noise at its input, white and flicker
     fn, density = noise_table(bench, "stage1_noise.txt", "inoise_spectrum")

@@ -1,6 +1,6 @@
 """Block benches of the regulator's loop and the loop model's parameters fitted from them.
 
-Both block decks place the regulator as spice/ldo.spice does, with the same instances in the same
+The block decks place the regulator as spice/ldo.spice does, with the same instances in the same
 order, and change only nets. The kit draws mismatch per device in netlist order, so each device takes
 the same draw as in the whole-circuit benches of the same seed.
 """
@@ -38,10 +38,18 @@ MIR_SPAN = 1e-3
 WALKS = 4
 SLOPE_TOLERANCE = 0.05
 
+# the soft start's ramp after cal falls, read between two levels at node ramp
+CLOCK = "PULSE(0 {vdd:g} 0 10n 10n 240n 500n)"
+RELEASE = 0.5e-6
+RAMP_STOP = 60e-6
+RAMP_LEVELS = (0.1, 0.3)
+
 FAILURE = re.compile(r"^error\b|\berror:|doanalyses|aborted|too small|no convergence|"
                      r"transient op failed|cannot", re.IGNORECASE)
 SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
 CONVERGED = re.compile(r"stepping completed", re.IGNORECASE)
+STOPPED = re.compile(r"condition met: stop", re.IGNORECASE)
+HALTED = "doAnalyses: Too many iterations without convergence"
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
 
@@ -77,9 +85,11 @@ def failure(lines):
     """First line that reports a failure, or None.
 
     ngspice warns of a singular matrix on its way to an operating point and then steps gmin or the
-    sources. The warning counts as a failure only if no completed stepping follows it.
+    sources. The warning counts as a failure only if no completed stepping follows it. A transient
+    halted by its stop condition is reported as failing to converge, and that one report is forgiven
+    after the condition's own notice.
     """
-    pending = None
+    pending, stopped = None, False
     for line in lines:
         text = PROMPT.sub("", line.strip())
         if text.startswith(("echo", "alter", "option", "Warning: redefinition of .subckt")):
@@ -88,6 +98,10 @@ def failure(lines):
             pending = pending or text
         elif CONVERGED.search(text):
             pending = None
+        elif STOPPED.search(text):
+            stopped = True
+        elif stopped and text == HALTED:
+            stopped = False
         elif FAILURE.search(text):
             return text
     return pending
@@ -277,6 +291,70 @@ def stage2_deck(header, netlist, ports, vdd):
         "vramp ramp vin 0",
         ".end",
     ]) + "\n"
+
+
+def ramp_deck(header, netlist, ports, vdd):
+    """The soft start after cal falls, with the output held at 0 V and stage 2's output at VIN."""
+    edge = RELEASE + 2e-9
+    lines = [line for line in common_lines(vdd, 16, 1) if not line.startswith(("vclk", "vcal", "vstart"))]
+    return "\n".join([
+        "soft start in the regulator, the output held where the ramp starts",
+        f".include {header}",
+        f".include {netlist}",
+        regulator("ldo_ramp", ports, exposed=["out2"]),
+        "* the first instance, as the regulator is in the whole-circuit decks",
+        "xldo " + REGULATOR_PORTS.format(sense="vout") + " out2 ldo_ramp",
+        *lines,
+        f"vclk clk_source 0 {CLOCK.format(vdd=vdd)}",
+        f"vcal cal_d 0 PWL(0 {vdd:g} {RELEASE:g} {vdd:g} {edge:g} 0)",
+        f"vstart start_d 0 PWL(0 0 {RELEASE:g} 0 {edge:g} {vdd:g})",
+        "vcmpclk cmp_clk_d 0 0",
+        f"vout2 out2 0 {vdd:g}",
+        "",
+        "* the ramp starts where the output is, so the held output makes a start from cold. holding only the",
+        "* soft start's tap port at 0 v, with the output at 0.85 v, left the ramp's input alone on the",
+        "* reference side, whose channel slowed the ramp against the whole regulator",
+        "vvout vout 0 0",
+        ".end",
+    ]) + "\n"
+
+
+def ramp_rate(folder, header, netlist, vdd):
+    """The soft start's slope in V/s at node ramp, from its crossings of RAMP_LEVELS.
+
+    The ramp and the tap share one scale, since the loop drives the tap toward the lower of the ramp
+    and REF. The model's soft node ramps toward REF on that scale too, so the slope needs no scaling.
+    """
+    folder = Path(folder)
+    ports = subckt_ports(Path(netlist).read_text())
+    (folder / "ramp.sp").write_text(ramp_deck(header, netlist, ports, vdd))
+    session = Session(folder / "ramp.sp", folder, "ramp.log")
+    try:
+        # the whole-circuit transients' tolerance and node shunt, since the reference-side well pnp
+        # stopped this deck's integration with a 1e12 ohm shunt
+        session.command("option reltol=1e-3 rshunt=1e10 noinit")
+        session.command("save v(xldo.ramp)")
+        session.command(f"stop when v(xldo.ramp) > {RAMP_LEVELS[1]:g}")
+        session.command(f"tran 10n {RAMP_STOP:g}")
+        session.write("ramp.txt", ["v(xldo.ramp)"])
+    finally:
+        session.close()
+    data = np.loadtxt(folder / "ramp.txt", skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise MeasurementError(f"ramp.txt: {data.shape} values, expected time and ramp")
+    seconds, ramp = data[:, 0], data[:, 1]
+
+    # first crossing of each level after release
+    crossings = []
+    for level in RAMP_LEVELS:
+        above = np.flatnonzero((ramp[1:] >= level) & (ramp[:-1] < level) & (seconds[1:] > RELEASE))
+        if above.size == 0:
+            raise MeasurementError(f"the soft start's ramp does not reach {level} V within {RAMP_STOP * 1e6:g} us")
+        i = int(above[0])
+        crossings.append(seconds[i] + (level - ramp[i]) * (seconds[i + 1] - seconds[i]) / (ramp[i + 1] - ramp[i]))
+    if crossings[1] <= crossings[0]:
+        raise MeasurementError("the soft start's ramp does not rise between its levels")
+    return (RAMP_LEVELS[1] - RAMP_LEVELS[0]) / (crossings[1] - crossings[0])
 
 
 class Blocks:
@@ -622,8 +700,8 @@ def corner_frequency(frequency, magnitude, level):
     return frequency[below[0]]
 
 
-def loop_card(transfers, op, vdd, esr):
-    """The loop model's parameters from the block transfers, and the fits' residuals."""
+def loop_card(transfers, op, vdd, esr, ramp):
+    """The loop model's parameters from the block transfers and the soft start's slope, and the fits' residuals."""
     f1, (stage1, divided) = transfers["stage1"]
     _, (supply1, common_supply) = transfers["stage1_supply"]
     f2, (stage2,) = transfers["stage2"]
@@ -674,7 +752,7 @@ def loop_card(transfers, op, vdd, esr):
             "gm": transfers["pass_gm"], "gds": transfers["pass_gds"], "iop": op["pass_current"],
             "vsg_op": vdd - op["gate"], "vds_op": vdd - op["vout"],
             "rdiv": op["vout"] / op["divider_current"],
-            "cout": OUTPUT_CAP, "esr": esr, "esl": OUTPUT_ESL}
+            "cout": OUTPUT_CAP, "esr": esr, "esl": OUTPUT_ESL, "ramp_rate": ramp}
     errors = {"fit_rms_stage1": error1, "fit_rms_share": error_share, "fit_rms_common": error_common,
               "fit_rms_rejection": error_rejection}
     return card, errors

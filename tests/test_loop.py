@@ -121,6 +121,13 @@ def test_failure_forgives_a_singular_matrix_that_stepping_resolves():
     assert loop.failure(["doAnalyses: TRAN:  Timestep too small"]) is not None
 
 
+def test_failure_forgives_only_the_halt_of_a_stop_condition():
+    halted = "doAnalyses: Too many iterations without convergence"
+    assert loop.failure(["2 : condition met: stop  when v(xldo.ramp) > 0.3", halted]) is None
+    assert loop.failure([halted]) is not None
+    assert loop.failure(["2 : condition met: stop  when v(xldo.ramp) > 0.3", halted, halted]) is not None
+
+
 def test_fit_recovers_a_pole_and_a_zero():
     frequency = np.logspace(1, 7, 120)
     s = 2j * np.pi * frequency
