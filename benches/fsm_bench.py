@@ -17,6 +17,7 @@ BIAS_AT = 1.0e-6
 STEP = 0.64e-3
 CAL_GAIN = 33.0
 COMPARATOR_EDGE = 0.5e-3
+RAMP_RATE = 9.5e3
 REFERENCE = 0.5
 BETA = 0.5 / 0.85
 NOMINAL_LOAD = 170.0
@@ -111,7 +112,7 @@ def deck(case, image, data):
         f".include {ROOT}/spice/cal_logic.spice",
         f'.model cal_logic_fsm d_cosim simulation="ivlng" sim_args=["{image}"] delay=1n',
         f".model loop_model limora_loop vos={case.vos:.6g} vos_cmp={case.vos_cmp:.6g} "
-        f"step={STEP:.6g} a1cal={CAL_GAIN:.6g} vsharp={COMPARATOR_EDGE:.6g}",
+        f"step={STEP:.6g} a1cal={CAL_GAIN:.6g} vsharp={COMPARATOR_EDGE:.6g} ramp_rate={RAMP_RATE:.6g}",
         "",
         "* supply, reference and load",
         f"vsupply supply 0 {VDD}",

@@ -359,7 +359,7 @@ start's ramp toward REF, and v_n stage 1's input noise (white and flicker).
 The pass device is off while cal is high or en is low.
 
 No parameter is typed in, and no operating point of the whole regulator
-enters the model. ``limora/loop.py`` builds three block decks from
+enters the model. ``limora/loop.py`` builds two block decks from
 ``ldo_analog`` itself, with the same instances in the same order, so that
 the kit's per-device mismatch falls on the same devices as in the
 whole-circuit benches for the same seed. The stage-1 deck holds out2 and the
@@ -367,10 +367,12 @@ output, and gives a1, its pole, beta, the supply's path to out1 minus mir
 and to mir, and the input noise. The stage-2 deck drives out1 and mir from
 sources with the divider on its own source, finds where the output sits at
 0.85 V, and gives a2, the lag network, stage 2's common-mode gain, the
-buffer pole, the share of VIN at the gate, gm and gds. The ramp deck holds
-the output at 0 V, where a start from cold begins, lets cal fall with the
-2 MHz clock running, and gives the ramp's slope between 0.1 V and 0.3 V as
-ramp_rate, on the scale of the tap and REF. ``model_psrr`` fits
+buffer pole, the share of VIN at the gate, gm and gds. A third deck places
+the soft start alone with its bias, the tap held at 0 V as in a start from
+cold and stage 1's tail 0.45 V above the ramp as the loop holds it, lets cal
+fall with the 2 MHz clock running, and gives the ramp's slope between 0.1
+and 0.3 V as ramp_rate, on the scale of the tap and REF. ``fsm_bench`` runs
+the model with its own values, a slope of 9.5 V/ms among them. ``model_psrr`` fits
 the model from these decks at each corner and runs the transistor circuit's
 PSRR and noise beside the model's, the whole regulator serving only as that
 reference. ``model_cal`` uses the same decks on each mismatch draw: the

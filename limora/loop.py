@@ -43,6 +43,8 @@ CLOCK = "PULSE(0 {vdd:g} 0 10n 10n 240n 500n)"
 RELEASE = 0.5e-6
 RAMP_STOP = 60e-6
 RAMP_LEVELS = (0.1, 0.3)
+TAIL_ABOVE_INPUTS = 0.45
+LOAD_NODES = 0.4
 
 FAILURE = re.compile(r"^error\b|\berror:|doanalyses|aborted|too small|no convergence|"
                      r"transient op failed|cannot", re.IGNORECASE)
@@ -293,28 +295,31 @@ def stage2_deck(header, netlist, ports, vdd):
     ]) + "\n"
 
 
-def ramp_deck(header, netlist, ports, vdd):
-    """The soft start after cal falls, with the output held at 0 V and stage 2's output at VIN."""
+def ramp_deck(header, netlist, vdd):
+    """The soft start with its bias after cal falls, the output cold and the loop ideal."""
     edge = RELEASE + 2e-9
-    lines = [line for line in common_lines(vdd, 16, 1) if not line.startswith(("vclk", "vcal", "vstart"))]
     return "\n".join([
-        "soft start in the regulator, the output held where the ramp starts",
+        "soft start after release, with its bias",
         f".include {header}",
         f".include {netlist}",
-        regulator("ldo_ramp", ports, exposed=["out2"]),
-        "* the first instance, as the regulator is in the whole-circuit decks",
-        "xldo " + REGULATOR_PORTS.format(sense="vout") + " out2 ldo_ramp",
-        *lines,
+        "xbias vin 0 vin ref pb nb bias_ok bias",
+        "xbuf_clk clk_b clk vin 0 sg13g2_buf_1",
+        "xsoft vin 0 pb clk_b cal ref tap tail mir out1 ramp soft_start",
+        f"vin vin 0 {vdd:g}",
+        "vref ref_source 0 0.5",
+        "rref ref_source ref 10k",
+        "cref_pin ref 0 1p",
         f"vclk clk_source 0 {CLOCK.format(vdd=vdd)}",
-        f"vcal cal_d 0 PWL(0 {vdd:g} {RELEASE:g} {vdd:g} {edge:g} 0)",
-        f"vstart start_d 0 PWL(0 0 {RELEASE:g} 0 {edge:g} {vdd:g})",
-        "vcmpclk cmp_clk_d 0 0",
-        f"vout2 out2 0 {vdd:g}",
+        "rclk clk_source clk 1k",
+        f"vcal cal 0 PWL(0 {vdd:g} {RELEASE:g} {vdd:g} {edge:g} 0)",
         "",
-        "* the ramp starts where the output is, so the held output makes a start from cold. holding only the",
-        "* soft start's tap port at 0 v, with the output at 0.85 v, left the ramp's input alone on the",
-        "* reference side, whose channel slowed the ramp against the whole regulator",
-        "vvout vout 0 0",
+        "* the output starts cold, and the loop holds fb on the ramp, so stage 1's tail follows the ramp",
+        "* by the pair's gate-source voltage, as the third input's source does in the regulator",
+        "vtap tap 0 0",
+        f"vshift shift 0 {TAIL_ABOVE_INPUTS:g}",
+        "etail tail shift ramp 0 1",
+        f"vload out1 0 {LOAD_NODES:g}",
+        "vmir mir out1 0",
         ".end",
     ]) + "\n"
 
@@ -326,17 +331,14 @@ def ramp_rate(folder, header, netlist, vdd):
     and REF. The model's soft node ramps toward REF on that scale too, so the slope needs no scaling.
     """
     folder = Path(folder)
-    ports = subckt_ports(Path(netlist).read_text())
-    (folder / "ramp.sp").write_text(ramp_deck(header, netlist, ports, vdd))
+    (folder / "ramp.sp").write_text(ramp_deck(header, netlist, vdd))
     session = Session(folder / "ramp.sp", folder, "ramp.log")
     try:
-        # the whole-circuit transients' tolerance and node shunt, since the reference-side well pnp
-        # stopped this deck's integration with a 1e12 ohm shunt
-        session.command("option reltol=1e-3 rshunt=1e10 noinit")
-        session.command("save v(xldo.ramp)")
-        session.command(f"stop when v(xldo.ramp) > {RAMP_LEVELS[1]:g}")
+        session.command("option reltol=1e-3 noinit")
+        session.command("save v(ramp)")
+        session.command(f"stop when v(ramp) > {RAMP_LEVELS[1]:g}")
         session.command(f"tran 10n {RAMP_STOP:g}")
-        session.write("ramp.txt", ["v(xldo.ramp)"])
+        session.write("ramp.txt", ["v(ramp)"])
     finally:
         session.close()
     data = np.loadtxt(folder / "ramp.txt", skiprows=1, ndmin=2)
