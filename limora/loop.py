@@ -1,6 +1,6 @@
 """Block benches of the regulator's loop and the loop model's parameters fitted from them.
 
-Both block decks place the regulator as spice/ldo.spice does, with the same instances in the same
+The block decks place the regulator as spice/ldo.spice does, with the same instances in the same
 order, and change only nets. The kit draws mismatch per device in netlist order, so each device takes
 the same draw as in the whole-circuit benches of the same seed.
 """
@@ -38,10 +38,20 @@ MIR_SPAN = 1e-3
 WALKS = 4
 SLOPE_TOLERANCE = 0.05
 
+# the soft start's ramp after cal falls, read between two levels at node ramp
+CLOCK = "PULSE(0 {vdd:g} 0 10n 10n 240n 500n)"
+RELEASE = 0.5e-6
+RAMP_STOP = 60e-6
+RAMP_LEVELS = (0.1, 0.3)
+TAIL_ABOVE_INPUTS = 0.45
+LOAD_NODES = 0.4
+
 FAILURE = re.compile(r"^error\b|\berror:|doanalyses|aborted|too small|no convergence|"
                      r"transient op failed|cannot", re.IGNORECASE)
 SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
 CONVERGED = re.compile(r"stepping completed", re.IGNORECASE)
+STOPPED = re.compile(r"condition met: stop", re.IGNORECASE)
+HALTED = "doAnalyses: Too many iterations without convergence"
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
 
@@ -77,9 +87,11 @@ def failure(lines):
     """First line that reports a failure, or None.
 
     ngspice warns of a singular matrix on its way to an operating point and then steps gmin or the
-    sources. The warning counts as a failure only if no completed stepping follows it.
+    sources. The warning counts as a failure only if no completed stepping follows it. A transient
+    halted by its stop condition is reported as failing to converge, and that one report is forgiven
+    after the condition's own notice.
     """
-    pending = None
+    pending, stopped = None, False
     for line in lines:
         text = PROMPT.sub("", line.strip())
         if text.startswith(("echo", "alter", "option", "Warning: redefinition of .subckt")):
@@ -88,6 +100,10 @@ def failure(lines):
             pending = pending or text
         elif CONVERGED.search(text):
             pending = None
+        elif STOPPED.search(text):
+            stopped = True
+        elif stopped and text == HALTED:
+            stopped = False
         elif FAILURE.search(text):
             return text
     return pending
@@ -277,6 +293,70 @@ def stage2_deck(header, netlist, ports, vdd):
         "vramp ramp vin 0",
         ".end",
     ]) + "\n"
+
+
+def ramp_deck(header, netlist, vdd):
+    """The soft start with its bias after cal falls, the output cold and the loop ideal."""
+    edge = RELEASE + 2e-9
+    return "\n".join([
+        "soft start after release, with its bias",
+        f".include {header}",
+        f".include {netlist}",
+        "xbias vin 0 vin ref pb nb bias_ok bias",
+        "xbuf_clk clk_b clk vin 0 sg13g2_buf_1",
+        "xsoft vin 0 pb clk_b cal ref tap tail mir out1 ramp soft_start",
+        f"vin vin 0 {vdd:g}",
+        "vref ref_source 0 0.5",
+        "rref ref_source ref 10k",
+        "cref_pin ref 0 1p",
+        f"vclk clk_source 0 {CLOCK.format(vdd=vdd)}",
+        "rclk clk_source clk 1k",
+        f"vcal cal 0 PWL(0 {vdd:g} {RELEASE:g} {vdd:g} {edge:g} 0)",
+        "",
+        "* the output starts cold, and the loop holds fb on the ramp, so stage 1's tail follows the ramp",
+        "* by the pair's gate-source voltage, as the third input's source does in the regulator",
+        "vtap tap 0 0",
+        f"vshift shift 0 {TAIL_ABOVE_INPUTS:g}",
+        "etail tail shift ramp 0 1",
+        f"vload out1 0 {LOAD_NODES:g}",
+        "vmir mir out1 0",
+        ".end",
+    ]) + "\n"
+
+
+def ramp_rate(folder, header, netlist, vdd):
+    """The soft start's slope in V/s at node ramp, from its crossings of RAMP_LEVELS.
+
+    The ramp and the tap share one scale, since the loop drives the tap toward the lower of the ramp
+    and REF. The model's soft node ramps toward REF on that scale too, so the slope needs no scaling.
+    """
+    folder = Path(folder)
+    (folder / "ramp.sp").write_text(ramp_deck(header, netlist, vdd))
+    session = Session(folder / "ramp.sp", folder, "ramp.log")
+    try:
+        session.command("option reltol=1e-3 noinit")
+        session.command("save v(ramp)")
+        session.command(f"stop when v(ramp) > {RAMP_LEVELS[1]:g}")
+        session.command(f"tran 10n {RAMP_STOP:g}")
+        session.write("ramp.txt", ["v(ramp)"])
+    finally:
+        session.close()
+    data = np.loadtxt(folder / "ramp.txt", skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise MeasurementError(f"ramp.txt: {data.shape} values, expected time and ramp")
+    seconds, ramp = data[:, 0], data[:, 1]
+
+    # first crossing of each level after release
+    crossings = []
+    for level in RAMP_LEVELS:
+        above = np.flatnonzero((ramp[1:] >= level) & (ramp[:-1] < level) & (seconds[1:] > RELEASE))
+        if above.size == 0:
+            raise MeasurementError(f"the soft start's ramp does not reach {level} V within {RAMP_STOP * 1e6:g} us")
+        i = int(above[0])
+        crossings.append(seconds[i] + (level - ramp[i]) * (seconds[i + 1] - seconds[i]) / (ramp[i + 1] - ramp[i]))
+    if crossings[1] <= crossings[0]:
+        raise MeasurementError("the soft start's ramp does not rise between its levels")
+    return (RAMP_LEVELS[1] - RAMP_LEVELS[0]) / (crossings[1] - crossings[0])
 
 
 class Blocks:
@@ -622,8 +702,8 @@ def corner_frequency(frequency, magnitude, level):
     return frequency[below[0]]
 
 
-def loop_card(transfers, op, vdd, esr):
-    """The loop model's parameters from the block transfers, and the fits' residuals."""
+def loop_card(transfers, op, vdd, esr, ramp):
+    """The loop model's parameters from the block transfers and the soft start's slope, and the fits' residuals."""
     f1, (stage1, divided) = transfers["stage1"]
     _, (supply1, common_supply) = transfers["stage1_supply"]
     f2, (stage2,) = transfers["stage2"]
@@ -674,7 +754,7 @@ def loop_card(transfers, op, vdd, esr):
             "gm": transfers["pass_gm"], "gds": transfers["pass_gds"], "iop": op["pass_current"],
             "vsg_op": vdd - op["gate"], "vds_op": vdd - op["vout"],
             "rdiv": op["vout"] / op["divider_current"],
-            "cout": OUTPUT_CAP, "esr": esr, "esl": OUTPUT_ESL}
+            "cout": OUTPUT_CAP, "esr": esr, "esl": OUTPUT_ESL, "ramp_rate": ramp}
     errors = {"fit_rms_stage1": error1, "fit_rms_share": error_share, "fit_rms_common": error_common,
               "fit_rms_rejection": error_rejection}
     return card, errors
