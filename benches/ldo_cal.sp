@@ -9,10 +9,11 @@ ven en_source 0 PWL(0 0 8u 0 8.01u {vdd})
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3, with a 1e10 ohm shunt at every node.
-* the reference-side well pnp stopped the integration at ss_cold and 5 ma with a 1e12 ohm shunt, and 100 pa
-* a volt is under 1 % of the smallest current that charges a node here
-option reltol=1e-3 rshunt=1e10
+* the whole-circuit transient runs at a relative tolerance of 1e-3, with a 1e10 ohm shunt at every node
+* and a gmin of 1e-10 s. the reference-side well pnp stopped the integration at ss_cold and 5 ma with a
+* 1e12 ohm shunt, and on three of six mismatch draws there without the gmin. 100 pa a volt is under 1 % of
+* the smallest current that charges a node here
+option reltol=1e-3 rshunt=1e10 gmin=1e-10
 
 save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)
 + v(xldo.limiting) v(xldo.ramp)

@@ -16,9 +16,10 @@ set num_threads=1
 
 * the short turns the reference-side input off, and the well pnp beside it then stopped gear integration
 * with a time step too small at every corner, so this deck integrates by the trapezoidal rule at a
-* relative tolerance of 5e-4 with a 1e10 ohm shunt at every node. with 1e12 ohm it still stopped at tt
-* during the start
-option reltol=5e-4 method=trap rshunt=1e10
+* relative tolerance of 5e-4 with a 1e9 ohm shunt at every node. with 1e12 ohm it still stopped at tt
+* during the start, and with 1e10 ohm at the ss_bcs crossing. a nanoampere a volt is under 1 % of the
+* currents that move this run's nodes
+option reltol=5e-4 method=trap rshunt=1e9
 
 save v(vout) i(vin) v(xldo.ramp) v(xldo.limiting) v(xldo.gate) v(xldo.xsoft.tracking)
 * the supply starts at 0 v, so the run starts from rest instead of an operating point, which fails at ss_cold

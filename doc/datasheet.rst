@@ -149,7 +149,9 @@ Curves
 
 .. figure:: plots/loop_gain.png
 
-   Loop gain by Tian's method at tt (``stability``, extracted).
+   Loop gain by Tian's method at the point of least phase margin of each
+   corner and crossing, over 0.05 to 5 mA and 20 to 200 mOhm (``make
+   loop-gain``, extracted).
 
 .. figure:: plots/psrr_model.png
 
@@ -161,8 +163,9 @@ Curves
    Output noise density at 5 mA, transistors (extracted, .noise) and loop
    model (``make model-plots``).
 
-``scripts/plot_datasheet.py`` draws the start-up, load-step and loop-gain
-curves from the run folders of ``signoff run signoff/limora.toml``, and
+``scripts/plot_datasheet.py`` draws the start-up and load-step curves from
+the run folders of the CI run of ``signoff run signoff/limora.toml``,
+``scripts/plot_loop_gain.py`` the loop gains from ``make loop-gain``, and
 ``scripts/plot_model_psrr.py`` the model curves.
 
 Start-up and calibration
@@ -529,24 +532,23 @@ Noise by device group
 ---------------------
 
 Noise by device group, 10 Hz to 100 kHz at 5 mA (``make noise-breakdown``,
-schematic, root sum of squares), run with the stage 2 and current limit of
-the previous edition:
+schematic, root sum of squares):
 
 ================================= ======= ======== ========
 Group                             tt      ss_cold  ff_hot
 ================================= ======= ======== ========
-Reference, 10 kOhm                7.0     6.3      7.9
-Divider                           7.2     6.8      7.7
+Reference, 10 kOhm                7.0     6.1      7.8
+Divider                           7.2     6.6      7.8
 Input pair (M1)                   10.9    10.0     11.8
-Self-cascode and well resistors   3.8     3.3      4.4
-Mirror                            18.8    17.4     19.3
-Tail                              1.7     1.1      3.0
-Gain resistor and its switch      1.7     1.5      2.1
-Trim DAC                          1.9     1.8      2.1
-fb_select                         1.1     1.9      0.9
-Bias                              2.6     2.8      2.7
-Stage 2 and later                 3.1     2.4      4.8
-Total (uVrms)                     24.8    22.9     26.5
+Self-cascode and well resistors   3.8     3.2      4.5
+Mirror                            18.8    17.3     19.2
+Tail                              0.1     0.1      0.1
+Gain resistor and its switch      1.7     1.4      2.1
+Trim DAC                          1.9     1.8      2.0
+fb_select                         1.1     1.8      0.9
+Bias                              0.5     0.5      0.5
+Stage 2 and later                 6.6     4.7      9.9
+Total (uVrms)                     25.3    22.9     27.5
 ================================= ======= ======== ========
 
 The mirror dominates. One attempt at the 20 uVrms stretch with a mirror of

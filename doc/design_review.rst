@@ -374,7 +374,9 @@ ea_core extracted and the other blocks schematic.
      - Rows phase_margin and phase_margin_grid at tt, ss_cold and ff_hot,
        and phase_margin_cold at ff_cold and ff_cold_wcs
        (``signoff/limora_cold.toml``), at 0.05, 0.2, 0.5 and 5 mA and 20,
-       100 and 200 mOhm. @PM29@
+       100 and 200 mOhm. ``make loop-gain`` (every corner and crossing, 12
+       points each): worst 60.3 degrees (ss_cold, 5 mA, 20 mOhm), 62.3 at
+       ff_cold and 62.5 at ff_cold_wcs, both at 5 mA and 20 mOhm.
    * - 30
      - A 0.25 pF capacitor from the current limit's sense node into nb held
        the margin at tt (44.5 degrees without it, 6.9 at ff_cold), and nb
@@ -383,14 +385,16 @@ ea_core extracted and the other blocks schematic.
      - The capacitor is gone, and the compensation of finding 29 lives in
        stage 2 and the divider.
      - ``make trim-margin`` (codes 0, 16 and 31 at ff_cold and ff_cold_wcs):
-       @PM30@
+       worst 60.8 degrees at ff_cold_wcs, code 0, 5 mA and 20 mOhm, over
+       48 points.
    * - 31
      - 0.5 mA, 20 mOhm crossed at the lag doublet's maximum lag (52.7
        degrees at tt, 51.1 at ss_cold), and 0.2 mA about a degree lower.
      - major
      - The stage-1 lag network moved from 80 kHz and 270 kHz to about
        0.4 and 0.9 MHz, above every light-load crossover.
-     - Row phase_margin_grid at 0.2 mA at every corner. @PM31@
+     - Row phase_margin_grid at 0.2 mA at every corner; ``make loop-gain``
+       gives 67.5 to 73.6 degrees at 0.2 mA over the nine corners.
    * - 32
      - The soft start's pump asked for 35 to 40 mA at start-up against a
        flag at 22 to 27 mA, and the loop relaxed with 0.4 to 40 mA bursts

@@ -679,3 +679,42 @@ The pass device drew a 35 mA spike at release
    fell to 23.3 to 26.0 mA at tt, ss_cold and ff_hot at both loads
    (``signoff sim signoff/limora.toml ldo_cal``), with the arrival time
    unchanged to within 0.2 us.
+
+A restart onto a loaded output still drew 33 mA
+   With en low for 5 us after arrival, the second release meets an output
+   at 0.76 V that its 5 mA load keeps pulling down. out2 leaves VIN only
+   after release and takes about 3 us to reach the pass device's
+   threshold, and meanwhile the output sags and the ramp, let go by its
+   hold after 3 us, moves ahead of it. The loop then catches up in one
+   burst of 33.0 mA at tt, with one rise of the flag. Stopping the pump
+   while the ramp is held on the tap lowered the burst to 31.4 mA and a
+   cold start at tt from 26.0 to 25.4 mA, but the whole circuit at ss_cold
+   then stopped with a time step too small at 58.5 us, and it was not kept.
+   The row stays open.
+
+The reference-side well pnp stopped three mismatch draws at ss_cold
+   ``make mismatch`` on the circuit with the release hold stopped on draws
+   1, 3 and 5 at ss_cold (at 58.5, 2.7 and 42.5 us) with a time step too
+   small at the reference-side well pnp, while the three other draws and
+   every draw at ff_hot ran through. Ten times the iteration limit changed
+   nothing. A gmin of 1e-10 S carried all three through and moved the
+   nominal ss_cold run by 0.0001 mV in its error and 0.003 mA in its
+   inrush, so ``ldo_cal`` now runs with it.
+
+The overload deck stopped at the ss_bcs crossing
+   ``ldo_limit_exit`` at ss_bcs stopped at 29.0 us, during the start, at the
+   same pnp, with the trapezoidal rule at 5e-4 and a 1e10 Ohm shunt. A gmin
+   of 1e-10 S moved the stop to 49.5 us, gear integration with a gmin of
+   1e-10 S stopped at 25.0 us there and at 29.5 us at ss_cold, and ten times
+   the iteration limit changed nothing. The trapezoidal rule with a 1e9 Ohm
+   shunt ran through.
+
+The soft start's slope deck stopped at the bias block's enable
+   The deck that measures the soft start's slope for the loop model, the
+   soft start alone with its bias, stopped with a time step too small at
+   the bias block's enable inverter under gear integration, at tt on one
+   draw with a 1e10 Ohm shunt and at ss_cold without one. The trapezoidal
+   rule ran through at tt, ss_cold and ff_hot (9.53, 8.66 and 9.08 V/ms).
+   A first version placed the whole regulator and took 66 s of CPU a draw
+   against 23 s for the soft start with its bias, and the two slopes
+   agreed within 1.3 % at tt.

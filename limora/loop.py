@@ -334,7 +334,8 @@ def ramp_rate(folder, header, netlist, vdd):
     (folder / "ramp.sp").write_text(ramp_deck(header, netlist, vdd))
     session = Session(folder / "ramp.sp", folder, "ramp.log")
     try:
-        session.command("option reltol=1e-3 noinit")
+        # trapezoidal, because gear stopped at the bias block's enable inverter at tt and ss_cold
+        session.command("option reltol=1e-3 noinit method=trap")
         session.command("save v(ramp)")
         session.command(f"stop when v(ramp) > {RAMP_LEVELS[1]:g}")
         session.command(f"tran 10n {RAMP_STOP:g}")
