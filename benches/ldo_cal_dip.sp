@@ -9,11 +9,11 @@ ven en_source 0 PWL(0 0 8u 0 8.01u {vdd})
 .control
 set num_threads=1
 
-* the whole-circuit transient runs at a relative tolerance of 1e-3. at ss_cold gear integration stopped
-* at 133 us, after the dip, with a time step too small at a well pnp, and the trapezoidal rule alone at
-* 83 us, and with a 1e12 ohm shunt at every node at 24.5 us, during the soft start. with the trapezoidal
-* rule and a 1e10 ohm shunt the run goes through.
-option reltol=1e-3 method=trap rshunt=1e10
+* at ss_cold gear integration stopped at 133 us, after the dip, with a time step too small at a well pnp,
+* and the trapezoidal rule alone at 83 us, with a 1e12 ohm shunt at every node at 24.5 us and with a
+* 1e10 ohm shunt at 27.5 us, during the start. the trapezoidal rule at a relative tolerance of 5e-4
+* with a 1e9 ohm shunt, as in the overload deck, runs through
+option reltol=5e-4 method=trap rshunt=1e9
 
 save v(vout) v(vin) v(bias_ok) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(cal_d) v(ready)
 * the supply starts at 0 v, so the run starts from rest instead of an operating point, which fails at ss_cold

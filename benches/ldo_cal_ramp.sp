@@ -16,9 +16,10 @@ set xtrtol=7
 
 * the whole-circuit transient runs at a relative tolerance of 1e-3. gear integration alone stopped at
 * 284 us of the slow ramp with a time step too small at the reference pin and the well pnp, and the
-* trapezoidal rule at 218 us with the soft start's copy composite in place. gear integration with a
-* 1e10 ohm shunt at every node runs through.
-option reltol=1e-3 rshunt=1e10
+* trapezoidal rule at 218 us with the soft start's copy composite in place, and with a 1e10 ohm shunt
+* at every node the fast step stopped at 18 us at the reference pin. gear integration with the shunt and
+* a gmin of 1e-10 s runs through.
+option reltol=1e-3 rshunt=1e10 gmin=1e-10
 
 let t_settled = tstop - 10u
 save v(vout) v(en) v(vin) i(vin) i(vload_sense) v(t0_d) v(t1_d) v(t2_d) v(t3_d) v(t4_d) v(ready) v(start_d) v(cal_d)

@@ -613,69 +613,48 @@ previous edition's extraction, whose core is unchanged).
 Corners crossed
 ---------------
 
-``make crossings`` runs each block's shortest bench once, outside CI, at the
-crossings of the specification's ranges (extracted view): ss at 105 C and
-1.14 V (ss_hot), ff at -40 C and 1.32 V (ff_cold), ff at 105 C and 1.14 V
-(ff_hot_low), and passives against transistors (ss_bcs: ss, -40 C, 1.14 V
-with bcs passives; ff_wcs: ff, 105 C, 1.32 V with wcs passives). The worst
-figure of each case is given, from ``make crossings`` on this edition's
-circuit (the current limit's row from ``limit_stability`` rerun at the
-crossings after the limit's reference changed).
+``make crossings`` runs the benches of the blocks and the whole circuit's
+start (``ldo_cal``) and overload (``ldo_limit_exit``) once, outside CI, at
+the crossings of the specification's ranges (extracted view): ss at 105 C
+and 1.14 V (ss_hot), ff at -40 C and 1.32 V (ff_cold), ff at 105 C and
+1.14 V (ff_hot_low), passives and bipolars against transistors (ss_bcs: ss,
+-40 C, 1.14 V with bcs passives; ff_wcs: ff, 105 C, 1.32 V with wcs
+passives), and ff_cold with wcs passives (ff_cold_wcs). The block rows
+below are from ``make crossings`` on this circuit. The whole-circuit rows
+are from the same command's ``ldo_cal`` and ``ldo_limit_exit`` run again
+after their integration settings changed (a gmin for ``ldo_cal`` and a
+1e9 Ohm shunt for ``ldo_limit_exit``, in the failure notes). The worst
+figure of each case is given.
 
-=========================================== ========== ========== ========== ========== ==========
-Figure                                      ss_hot     ff_cold    ff_hot_low ss_bcs     ff_wcs    
-=========================================== ========== ========== ========== ========== ==========
-Output noise (uVrms, 35 max)                28.9       21.2       27.0       22.7       26.8      
-PSRR at 100 kHz (dB, 30 min)                38.9       48.4       45.8       31.2       49.9      
-Model against transistors (dB, 3 max)       0.01       0.23       0.00       0.00       0.25      
-Phase margin, worst case (deg, 50 min)      53.5       12.2       60.2       52.0       53.5      
-Undershoot (mV, 10 max)                     2.21       0.76       2.02       1.61       1.54      
-Bias start-up (us, 10 max)                  3.50       2.87       3.32       3.45       2.88      
-bias_ok rises at VIN (V, 1.11 max)          1.085      1.059      1.061      1.089      1.034     
-VIN minus tail (mV, 120 min)                240        437        315        172        503       
-out2 above its floor (mV, 50 min)           145.6      384.3      327.9      15.0       525.5     
-Mirror saturation margin (mV, 50 min)       159        200        90         278        86        
-Operating-point term (mV, 4 max)            1.09       0.68       2.05       2.22       1.41      
-Pass leakage, gate at VIN (uA, 15 max)      0.422      0.00517    5.44       0.000112   5.64      
-Offset left, 4 mV either way (LSB, 1 max)   0.57       0.05       0.72       0.23       0.51      
-Trim unit (nA, 60 to 100)                   77.3       82.9       84.4       75.9       86.5      
-Comparator decision (ns, 50 max)            5.5        1.8        3.7        5.4        2.5       
-fb_select on-resistance (Ohm, 1000 max)     484        119        225        873        120       
-Stage-1 gm (mS, 0.2 min)                    0.195      0.271      0.246      0.229      0.236     
-Current limit (mA, 30 to 50)                44-49      48-54      90-102     27-32      63-68     
-=========================================== ========== ========== ========== ========== ==========
+@XTABLE@
 
-PSRR at 100 kHz holds 30 dB at every crossing since stage 2 amplifies out1
-against mir. The misses that remain stand in ``signoff/pending``: the phase
-margin at ff_cold with 200 mOhm at 5 mA (12.2 degrees, where the ESR
-plateau of the loop gain crosses 0 dB near the 1 nH resonance), out2 15 mV
-above its floor at ss_bcs and 5 mA, and the stage-1 transconductance at
-ss_hot (0.195 mS against the project's 0.2 mS). At ss_bcs the pass device,
-with its gate at the floor, reaches only 27.5 and 32.2 mA at 0.7 and 0 V,
-below the limit, so there is no limit loop to judge there. Every other row
-holds at every crossing.
+PSRR at 100 kHz holds 30 dB at every crossing, and the phase margin holds
+62.3 degrees or more. The misses stand in ``signoff/pending``: the start's
+peak input current at ff_cold, the output's drift at ss_hot and 0.05 mA,
+the stage-1 transconductance at ss_hot, and the current limit at ss_bcs
+with the output at 0 V. Every other row holds at every crossing.
 
 Open items
 ----------
 
 Each item below stands in ``signoff/pending`` with its figure and reason.
 
-- out2 sits 26.8 mV above its 0.1 V floor at ss_cold and 5 mA (15.0 mV at
-  the ss_bcs crossing), against 50 mV. Three follower widths were tried
-  (failure notes), and each took stage 2 out of triode and cost the margin
-  on the 200 mOhm ESR plateau.
-- At the ff_cold crossing with 200 mOhm and 5 mA the phase margin is 12.2
-  degrees.
-- At the ss_hot crossing the stage-1 transconductance is 0.195 mS against the
-  project's 0.2 mS.
-- At the ss_bcs crossing the pass device cannot reach the current limit, so
-  the limit's level and margin are not judged there.
-- ``make mismatch`` (the whole circuit on six samples at ss_cold and ff_hot)
-  was not run on this edition's circuit.
+- A restart onto a partly discharged output (en low for 5 us after
+  arrival, 5 mA) draws 33.0 mA at tt against 30 mA, with one rise of the
+  current limit's flag (``ldo_restart``, CI run). out2 takes about 3 us to
+  come down from VIN after release while the loaded output sags, and the
+  loop catches up in one burst.
+- At the ff_cold crossing a normal start peaks at 30.6 and 30.8 mA against
+  30 mA, at the loop's first turn-on 6.2 us after release.
+- At the ss_hot crossing and 0.05 mA the output still drifts 0.30 mV over
+  the last 10 us of the start bench, against 0.25 mV.
+- At the ss_hot crossing the stage-1 transconductance is 0.195 mS against
+  the project's 0.2 mS.
+- At the ss_bcs crossing the current limit reads 50.3 mA with the output
+  at 0 V, against the 30 to 50 mA window.
 - ``op_window`` reads the operating-point term from uncalibrated amplifier
-  copies, which under mismatch sit off balance, so the term is not given
-  under mismatch at ss_cold and ff_hot apart from its share of the output
-  error that ``ldo_cal`` and ``model_cal`` read.
+  copies, which under mismatch sit off balance, so the term is not judged
+  under mismatch apart from its share of the output error that ``ldo_cal``
+  and ``model_cal`` read.
 
-The 20 uVrms noise stretch is missed at every corner (22.8 to 26.7 uVrms).
-
+@OPEN_CI@

@@ -718,3 +718,16 @@ The soft start's slope deck stopped at the bias block's enable
    A first version placed the whole regulator and took 66 s of CPU a draw
    against 23 s for the soft start with its bias, and the two slopes
    agreed within 1.3 % at tt.
+
+The dip and the fast supply step stopped after the release hold
+   Run before CI on the circuit with out2 held after release,
+   ``ldo_cal_dip`` at ss_cold stopped at 27.5 us at the reference-side well
+   pnp (trapezoidal rule with a 1e10 Ohm shunt), and ``ldo_cal_ramp``'s fast
+   step to 1.4 V at 18.0 us at the reference pin (gear with a 1e10 Ohm
+   shunt). The dip deck now integrates as the overload deck does, by the
+   trapezoidal rule at 5e-4 with a 1e9 Ohm shunt, and keeps its code with
+   no recovery time, and the ramp deck adds a gmin of 1e-10 S, which gives
+   the fast step's output error of 1.29 mV at code 15, the same as before
+   the hold. These transients remain sensitive to the integration settings
+   at the kit's pnp, whose base resistance changes law at a base current of
+   1 fA.
