@@ -224,12 +224,12 @@ linear one. At each 2 MHz clock a 78 fF capacitor, charged to a filtered copy
 of REF, is stacked on a follower of the ramp's step node and shares its
 charge with 3 pF there, so every clock moves the same charge whatever the
 ramp's level, and the slope is REF times the clock times a capacitor ratio,
-about 8.5 V/ms at the tap. Two RC sections of 1.5 us smooth the steps. Once
+@CI_SLOPE@. Two RC sections of 1.5 us smooth the steps. Once
 the ramp passes REF a small pair adds a current that grows with its distance
 past REF, which speeds the ramp as its share of stage 1 falls in the
 hand-over, then takes it on to VIN, where the third input is off while
 regulating. The input current stays under the current limit's flag through
-the start at every corner, and the flag acts on nothing. The bleeder waits
+the start at every corner and crossing, and the flag acts on nothing. The bleeder waits
 for the ramp to pass mid-supply and turns on and off over about 1 us.
 Release lasts 128 cycles and the hold 32 more.
 
@@ -241,12 +241,22 @@ limit gives, so the pass device stays on, and when the overload ends the
 output climbs back at the pump's slope.
 
 With en tied to VIN, after a step to 0.9 V and a 1 V/ms ramp and after a
-fast step, the output error after calibration is 0.73 mV (``ldo_cal_ramp``,
-tt, 0.05 mA). After a 200 ns en-low pulse at 0.05 mA the logic recalibrates
-and the output error is 0.73 mV (``ldo_cal_glitch``, tt). A 5 Ohm short for
-10 us at 5 mA drives the loop into current limit, and the output returns at
-the soft-start slope without overshoot, peaking at 0.847 to 0.848 V
-(``ldo_limit_exit``, every corner).
+fast step, the output error after calibration is @CI_RAMP@
+(``ldo_cal_ramp``, tt, 0.05 mA). After a 200 ns en-low pulse at 0.05 mA the
+logic recalibrates and the output error is @CI_GLITCH@ (``ldo_cal_glitch``,
+tt). A 5 Ohm short for 10 us at 5 mA drives the loop into current limit,
+which alone holds the input current, and the output returns at the
+soft-start slope without overshoot (``ldo_limit_exit``, CI run):
+
+======== ============ =========== ======== ============ ===========
+Corner   Held current Lowest      Ripple   Recovery     Exit peak
+======== ============ =========== ======== ============ ===========
+@CI_LIMIT_TABLE@
+======== ============ =========== ======== ============ ===========
+
+With en low for 5 us after arrival, the restart onto the partly
+discharged output draws @CI_RESTART@ (``ldo_restart``, tt, CI run), over
+the 30 mA row, which stands open.
 
 Calibration logic
 -----------------
@@ -322,28 +332,29 @@ Whole-circuit mismatch
 ----------------------
 
 At tt and 5 mA, six fixed-seed samples of the whole circuit with the logic
-give an output error after calibration of 0.68 to 1.96 mV (row
-vout_error_mismatch, ``ldo_cal``, CI run, extracted). ``model_cal`` measures
-the same draws in place and repeats the calibration on the loop model (next
-section), so the two can be compared draw by draw:
+give an output error after calibration of @MM_TT@ (row vout_error_mismatch,
+``ldo_cal``, CI run, extracted). ``model_cal`` builds the block decks of the
+same draws and repeats the calibration on the loop model (next section), so
+the two can be compared draw by draw:
 
-===== ============= ============== =========== ================ =============
-Draw  Drawn offset  Code, ldo_cal  Code, model Error, ldo_cal   Error, model
-===== ============= ============== =========== ================ =============
-1     +0.72 mV      15             15          1.071 mV         1.044 mV
-2     +1.67 mV      12             12          1.960 mV         1.941 mV
-3     -0.42 mV      16             16          1.201 mV         1.185 mV
-4     -0.18 mV      16             16          1.413 mV         1.397 mV
-5     +0.12 mV      16             16          0.678 mV         0.663 mV
-6     +2.67 mV      11             11          1.941 mV         1.926 mV
-===== ============= ============== =========== ================ =============
+@MMTABLE@
 
-The codes agree on every draw, and the model reads 0.015 to 0.026 mV below
-the transistors. ``make mismatch`` runs ``ldo_cal`` on six samples at
-ss_cold and at ff_hot. It was not run on this edition's circuit, so no
-figure is given for those corners, and the row stands in
-``signoff/pending``. At every corner the calibration's residual under
-mismatch comes from ``cal_offset`` (above).
+``make mismatch`` runs ``ldo_cal`` on six samples at ss_cold and at ff_hot,
+at 5 mA (extracted):
+
+======== ================ ============= ================ ================
+Corner   Output error     Trim codes    Enable           Peak input
+======== ================ ============= ================ ================
+ss_cold  1.64 to 3.11 mV  9 to 17       84.4 to 85.5 us  23.0 to 25.3 mA
+ff_hot   0.81 to 3.32 mV  13 to 16      72.2 to 74.0 us  22.8 to 24.7 mA
+======== ================ ============= ================ ================
+
+No draw raises the current limit's flag during the start. The command
+exits non-zero because ``--at iload=5m`` also places the quiescent-current
+row, which the specification sets at 0.05 mA and tt, at 5 mA and ff_hot,
+where the input current less the load reads 287 uA. At every corner the
+calibration's residual under mismatch also comes from ``cal_offset``
+(above).
 
 Loop model
 ----------
@@ -395,45 +406,45 @@ the divider ratio times the block output at code 16, less 0.5 V and the
 calibration-state imbalance at code 16. It then runs the model with
 ``rtl/cal_fsm.sv`` through d_cosim for 140 us.
 
-Agreement with the transistors at 100 kHz and 5 mA (``model_psrr``, CI run;
-transistors extracted):
+Agreement with the transistors at 100 kHz and 5 mA (``model_psrr``, in
+``make model-plots``; transistors extracted):
 
 ====================================== ========= ========= =========
 Figure                                 tt        ss_cold   ff_hot
 ====================================== ========= ========= =========
-PSRR, transistors (dB)                 45.73     37.25     49.76
-PSRR, model (dB)                       45.87     37.33     49.94
-Difference (dB, row model_psrr)        0.15      0.08      0.19
-PSRR, model without stage 2's share    38.18     33.41     38.79
-Output noise, transistors (uVrms)      24.88     22.78     26.73
-Output noise, model (uVrms)            24.41     22.50     25.62
+PSRR, transistors (dB)                 47.59     45.39     49.66
+PSRR, model (dB)                       47.84     45.40     50.13
+Difference (dB, row model_psrr)        0.25      0.01      0.47
+PSRR, model without stage 2's share    38.96     38.59     37.93
+Output noise, transistors (uVrms)      25.26     22.88     27.53
+Output noise, model (uVrms)            24.34     22.34     25.62
 ====================================== ========= ========= =========
 
-Without stage 2's share of VIN at the gate the model is 7.6, 3.8 and 11.0 dB
-off, which is why it is carried. At the five crossings the model is within
-0.25 dB (``make crossings``). Above about 2 MHz the model departs from the
-transistors, since the gate follower peaks near 4 MHz and the model has one
-pole for the buffer.
+Without stage 2's share of VIN at the gate the model is 8.6, 6.8 and
+11.7 dB off, which is why it is carried. At the six crossings the model is
+within 0.74 dB (``make crossings``). Above about 2 MHz the model departs
+from the transistors, since the gate follower peaks near 4 MHz and the
+model has one pole for the buffer.
 
-Parameters fitted by ``model_psrr`` (CI run):
+Parameters fitted by ``model_psrr`` (``make model-plots``):
 
-==================================== ========= ========= =========
-Parameter                            tt        ss_cold   ff_hot
-==================================== ========= ========= =========
-a1, stage 1                          10.18     12.42     7.83
-Stage-1 pole (MHz)                   4.20      3.93      4.38
-Lag pole / zero (kHz)                79 / 269  54 / 223  119 / 326
-a2, stage 2                          27.2      15.5      29.9
-Stage 2's common-mode gain           1.41      0.43      1.64
-Buffer pole (MHz)                    6.57      7.05      4.90
-Share of VIN at the gate             0.770     0.433     0.960
-Share's zero (MHz)                   9.5       5.1       7.1
-Stage 1's supply path (mV/V)         0.26      0.70      0.11
-Common mode at mir (V/V)             0.058     0.099     0.040
-Pass device gm / gds (mS)            91.6/1.93 107/2.84  79.2/1.25
-beta                                 0.5882    0.5882    0.5882
-Input noise, white (nV/rtHz)         24.7      22.8      26.7
-==================================== ========= ========= =========
+==================================== ========== ========== ==========
+Parameter                            tt         ss_cold    ff_hot
+==================================== ========== ========== ==========
+a1, stage 1                          10.17      12.41      7.81
+Stage-1 pole (MHz)                   11.3       9.85       13.0
+Lag pole / zero (kHz)                408 / 855  285 / 658  621 / 1172
+a2, stage 2                          19.7       17.0       22.4
+Stage 2's common-mode gain           0.60       0.24       0.72
+Buffer pole (MHz)                    0.36       0.36       0.27
+Share of VIN at the gate             0.795      0.701      0.925
+Share's zero (MHz)                   0.33       0.30       0.26
+Stage 1's supply path (mV/V)         0.41       0.94       0.20
+Common mode at mir (V/V)             0.058      0.098      0.041
+Pass device gm / gds (mS)            91.6/1.93  107/2.85   79.1/1.25
+beta                                 0.5882     0.5882     0.5882
+Input noise, white (nV/rtHz)         24.7       22.8       26.6
+==================================== ========== ========== ==========
 
 ``model_cal`` ran on 30 fixed-seed draws at tt and 5 mA (CI run). The drawn
 input offset spans -1.39 to +2.67 mV (sigma 0.97 mV), the codes 11 to 18,
@@ -601,10 +612,9 @@ DRC, an LVS match between Magic's extraction and the schematic, a match in the
 kit's own KLayout LVS (row kit_lvs_match), the worst distance from N+ outside
 a well to a substrate tie of 5.4 um against 20 um (LU.b, measured by
 ``layout/rules.py``), no space beside a wide line under the kit's wide-line
-rule, and the locked rows on the extracted netlist: output noise of 24.9,
-22.8 and 26.7 uVrms and PSRR at 100 kHz of 45.7, 37.3 and 49.8 dB at tt,
-ss_cold and ff_hot. Extraction adds 826 fF of wiring (figure from the
-previous edition's extraction, whose core is unchanged).
+rule, and the locked rows on the extracted netlist: output noise of 25.3,
+22.9 and 27.5 uVrms and PSRR at 100 kHz of 47.6, 45.4 and 49.7 dB at tt,
+ss_cold and ff_hot. Extraction adds 826.3 fF of wiring and no resistors.
 
 .. figure:: plots/ea_core_layout.png
 
@@ -626,13 +636,49 @@ after their integration settings changed (a gmin for ``ldo_cal`` and a
 1e9 Ohm shunt for ``ldo_limit_exit``, in the failure notes). The worst
 figure of each case is given.
 
-@XTABLE@
+============================================ ========== ========== ========== ========== ========== ==========
+Figure                                       ss_hot     ff_cold    ff_hot_low ss_bcs     ff_wcs     ff_cold_wcs
+============================================ ========== ========== ========== ========== ========== ==========
+Output noise (uVrms, 35 max)                 29.4       21.6       27.9       23.0       27.1       21.5      
+PSRR at 100 kHz (dB, 30 min)                 43.7       49.1       46.8       41.8       50.7       49.9      
+Model against transistors (dB, 3 max)        0.19       0.42       0.12       0.08       0.73       0.74      
+Phase margin, worst case (deg, 50 min)       63.5       62.3       65.0       62.5       64.8       62.5      
+Undershoot (mV, 10 max)                      2.62       1.14       2.72       1.80       1.91       0.97      
+Bias start-up (us, 10 max)                   3.50       2.87       3.32       3.45       2.88       2.80      
+bias_ok rises at VIN (V, 1.11 max)           1.085      1.059      1.061      1.089      1.034      1.045     
+VIN minus tail (mV, 120 min)                 240        437        315        173        503        447       
+out2 above its floor (mV, 50 min)            255.4      451.6      443.2      81.5       635.4      458.7     
+Mirror saturation margin (mV, 50 min)        163        203        93         282        89         197       
+Operating-point term (mV, 4 max)             1.83       1.23       1.19       2.77       0.90       0.90      
+Pass leakage, gate at VIN (uA, 15 max)       0.422      0.00517    5.44       0.000112   5.64       0.00517   
+Offset left, 4 mV either way (LSB, 1 max)    0.57       0.05       0.72       0.76       0.51       0.62      
+Trim unit (nA, 60 to 100)                    77.3       82.9       84.4       75.9       86.5       82.9      
+Comparator decision (ns, 50 max)             5.5        1.8        3.7        5.4        2.5        1.8       
+fb_select on-resistance (Ohm, 1000 max)      484        119        225        873        120        119       
+Stage-1 gm (mS, 0.2 min)                     0.195      0.271      0.246      0.229      0.236      0.240     
+Current limit (mA, 30 to 50)                 36.1-40.4  40.4-45.5  38.5-43.1  43.8-50.3  31.6-34.8  32.2-36.4 
+Output error after calibration (mV, 12 max)  2.85       1.90       1.96       3.46       1.41       1.53      
+Enable to within 1 % (us, 100 max)           85.8       72.3       75.3       76.4       82.4       81.7      
+Peak input current at start (mA, 30 max)     21.9       30.7       22.6       25.8       20.8       24.9      
+Flag rises during the start (0 max)          0          0          0          0          0          0         
+Output drift, last 10 us (mV, 0.25 max)      0.30       0.00       0.20       0.08       0.23       0.03      
+Held current in a short (mA, 30 to 50)       37.1       42.3       40.1       44.0       33.2       34.0      
+Held current's ripple (%, 20 max)            3.7        4.2        3.9        3.7        3.9        4.8       
+Recovery after the short (us, 60 max)        stopped    stopped    24.2       11.8       33.8       27.5      
+Output peak after the short (V, 0.8585)      stopped    stopped    0.8484     0.8468     0.8489     0.8487    
+============================================ ========== ========== ========== ========== ========== ==========
 
 PSRR at 100 kHz holds 30 dB at every crossing, and the phase margin holds
-62.3 degrees or more. The misses stand in ``signoff/pending``: the start's
-peak input current at ff_cold, the output's drift at ss_hot and 0.05 mA,
-the stage-1 transconductance at ss_hot, and the current limit at ss_bcs
-with the output at 0 V. Every other row holds at every crossing.
+62.3 degrees or more. In the overload run with the final settings the
+transients at ss_hot and ff_cold stopped at 147 us, after the short had
+ended, with a time step too small at a well pnp, so their recovery and exit
+peak are not read there; the short's rows were read before the stop. With
+the earlier 1e10 Ohm shunt both ran through (recovery 19.7 and 19.9 us,
+peak 0.8473 and 0.8482 V), while ss_bcs stopped. The misses stand in
+``signoff/pending``: the start's peak input current at ff_cold, the
+output's drift at ss_hot and 0.05 mA, the stage-1 transconductance at
+ss_hot, the current limit at ss_bcs with the output at 0 V, and the two
+overload runs that stopped. Every other row holds at every crossing.
 
 Open items
 ----------

@@ -406,7 +406,9 @@ ea_core extracted and the other blocks schematic.
        sections. The flag no longer acts on the ramp.
      - Rows start_flag_rises, start_inrush, start_monotonic and
        enable_time at every corner and both loads; ``make crossings``.
-       @START32@
+       CI run: @CI_START@. ``make crossings``: no rise of the flag at any
+       crossing, and 20.5 to 25.8 mA of peak input current except at
+       ff_cold (30.6 and 30.8 mA, open in ``signoff/pending``).
    * - 33
      - ``model_cal`` set the model's regulation shift from the whole
        transistor regulator at code 16 and left the loop's parameters at
@@ -418,7 +420,7 @@ ea_core extracted and the other blocks schematic.
        deck with that draw, and the loop's parameters from the same decks
        as ``model_psrr``. No operating point of the whole regulator enters
        the model.
-     - Row model_vout_error on 30 draws at tt. @MODEL33@
+     - Row model_vout_error on 30 draws at tt (CI run): @CI_MODEL@.
    * - 34
      - Figures from earlier circuits stood as the edition's: the crossings'
        current limit, the 30-draw model error, the model's curves, two
@@ -451,7 +453,9 @@ ea_core extracted and the other blocks schematic.
      - Rows limit_held_current, limit_held_low, limit_held_high,
        limit_held_ripple, limit_exit_recovery and limit_exit_peak on
        ``ldo_limit_exit`` at every corner; restart_inrush on ``ldo_restart``.
-       @LIMIT37@
+       CI run: @CI_LIMIT@. ``make crossings``: a held current of 33.2
+       to 44.0 mA with at most 4.8 % ripple at the six crossings. The
+       restart reads 33.0 mA at tt (CI run), open in ``signoff/pending``.
    * - 38
      - The counted ramp's slope window is narrow once the hand-over from the
        ramp to REF, the flag, the bleeder and the ramp's steps are counted.
@@ -460,7 +464,9 @@ ea_core extracted and the other blocks schematic.
        and a pair past REF that speeds the ramp as its share of the first
        stage falls in the hand-over, then takes it on to VIN.
      - ``ldo_cal`` enable and inrush at every corner and crossing.
-       @START38@
+       CI run: enable @CI_ENABLE@. ``make crossings``: 72.3 to 85.8 us.
+       ``make mismatch``: 72.2 to 85.5 us on six draws each at ss_cold and
+       ff_hot.
    * - 39
      - Tracking through the stronger third input device aimed the loop about
        60 mV below the output, and a ramp that followed by one step a clock
@@ -469,11 +475,13 @@ ea_core extracted and the other blocks schematic.
      - The third input is a copy of the reference-side composite (M1, M2, M3
        and R in its own well), and the tracker holds the ramp about 40 mV
        above the tap continuously.
-     - ``ldo_limit_exit`` rows at every corner. @LIMIT39@
+     - ``ldo_limit_exit`` rows at every corner. CI run: exit peak
+       @CI_PEAK@. ``make crossings``: 0.8468 to 0.8489 V where the run was
+       read.
    * - 40
      - A ramp ending near REF left the third device carrying about 6.6 %
        at 105 C, 4.6 to 7.3 mV at the output.
      - major
      - The ramp goes on to VIN once past REF, so the third input is off
        while regulating.
-     - Row vout_error at ff_hot. @ERR40@
+     - Row vout_error at ff_hot (CI run): @CI_FFHOT@.

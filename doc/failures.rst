@@ -731,3 +731,12 @@ The dip and the fast supply step stopped after the release hold
    the hold. These transients remain sensitive to the integration settings
    at the kit's pnp, whose base resistance changes law at a base current of
    1 fA.
+
+One mismatch draw at tt stops at the well pnp
+   In the CI run with the gmin, the third of ``ldo_cal``'s six draws at tt
+   stopped at 47.5 us with a time step too small at the reference-side well
+   pnp. Gear integration without the gmin stopped the same draw at 52.5 us,
+   and the trapezoidal rule at 5e-4 with a 1e9 Ohm shunt carried it past
+   that point but stopped the sixth draw at 23.0 us. No setting found here
+   runs every whole-circuit transient through, and the row stands open for
+   that draw.

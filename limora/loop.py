@@ -43,6 +43,7 @@ CLOCK = "PULSE(0 {vdd:g} 0 10n 10n 240n 500n)"
 RELEASE = 0.5e-6
 RAMP_STOP = 60e-6
 RAMP_LEVELS = (0.1, 0.3)
+RAMP_METHODS = ("trap", "gear")
 TAIL_ABOVE_INPUTS = 0.45
 LOAD_NODES = 0.4
 
@@ -332,16 +333,24 @@ def ramp_rate(folder, header, netlist, vdd):
     """
     folder = Path(folder)
     (folder / "ramp.sp").write_text(ramp_deck(header, netlist, vdd))
-    session = Session(folder / "ramp.sp", folder, "ramp.log")
-    try:
-        # trapezoidal, because gear stopped at the bias block's enable inverter at tt and ss_cold
-        session.command("option reltol=1e-3 noinit method=trap")
-        session.command("save v(ramp)")
-        session.command(f"stop when v(ramp) > {RAMP_LEVELS[1]:g}")
-        session.command(f"tran 10n {RAMP_STOP:g}")
-        session.write("ramp.txt", ["v(ramp)"])
-    finally:
-        session.close()
+
+    # the bias block's enable inverter stopped gear integration at tt and ss_cold, and the trapezoidal
+    # rule on one draw at tt, each with a time step too small, so a stopped run is tried once more by
+    # the other rule in a fresh session
+    for attempt, method in enumerate(RAMP_METHODS):
+        session = Session(folder / "ramp.sp", folder, f"ramp_{method}.log")
+        try:
+            session.command(f"option reltol=1e-3 noinit method={method}")
+            session.command("save v(ramp)")
+            session.command(f"stop when v(ramp) > {RAMP_LEVELS[1]:g}")
+            session.command(f"tran 10n {RAMP_STOP:g}")
+            session.write("ramp.txt", ["v(ramp)"])
+            break
+        except MeasurementError as error:
+            if "too small" not in str(error) or attempt == len(RAMP_METHODS) - 1:
+                raise
+        finally:
+            session.close()
     data = np.loadtxt(folder / "ramp.txt", skiprows=1, ndmin=2)
     if data.shape[0] < 2 or data.shape[1] != 2:
         raise MeasurementError(f"ramp.txt: {data.shape} values, expected time and ramp")
