@@ -95,44 +95,49 @@ Electrical characteristics
 Minimum, typical (tt) and maximum over the corners tt, ss_cold and ff_hot,
 and over the loads, ESRs and other points that each bench runs, from the CI
 run of ``signoff run signoff/limora.toml`` (``.ci/run`` on a clean clone of
-this edition). A typical value with two figures
-spans the points run at tt.
+this edition). A typical value with two figures spans the points run at tt.
 
 ============================================ ======== ============= ======== =========== ===========================
 Parameter                                    Min      Typ           Max      Limit       Bench, view
 ============================================ ======== ============= ======== =========== ===========================
-Output error after calibration (mV)          0.731    0.731-1.69    2.13     12 max      ldo_cal, extracted
-Same, 6 mismatch samples at tt, 5 mA (mV)    0.678    -             1.96     12 max      ldo_cal, extracted
-Same, 30 mismatch draws at tt, 5 mA (mV)     0.458    -             2.47     12 max      model_cal, model
-Output drift over the last 10 us (mV)        0.0002   0.0002        0.0119   0.25 max    ldo_cal, extracted
-Enable to within 1 % (us)                    57.9     59.0-62.2     87.0     100 max     ldo_cal, extracted
-Quiescent current at tt, 0.05 mA (uA)        174      174           174      200 max     ldo_cal, extracted
-Output noise, 10 Hz to 100 kHz (uVrms)       22.8     24.9          26.7     35 max      noise, extracted
-PSRR at 100 kHz, 5 mA (dB)                   37.3     45.7          49.8     30 min      psrr, extracted
-PSRR at 1 MHz, 5 mA (dB)                     33.8     33.8          34.6     20 min      psrr, extracted
-Model less transistors, PSRR 100 kHz (dB)    0.078    0.145         0.187    3 max       model_psrr, model
-Phase margin, every crossing (deg)           51.1     52.7-69.9     105      50 min      stability, extracted
-Undershoot, 0.5 to 5 mA in 1 us (mV)         1.22     1.22-1.35     1.70     10 max      load_step, extracted
+Output error after calibration (mV)          0.26     1.29-2.32     2.62     12 max      ldo_cal, extracted
+Same, 5 of 6 samples at tt, 5 mA (mV)        1.52     -             2.56     12 max      ldo_cal, extracted
+Same, 30 mismatch draws at tt, 5 mA (mV)     0.88     -             3.58     12 max      model_cal, model
+Output drift over the last 10 us (mV)        0.0016   0.0030-0.1247 0.2058   0.25 max    ldo_cal, extracted
+Enable to within 1 % (us)                    73.4     79.0-79.2     85.3     100 max     ldo_cal, extracted
+Quiescent current at tt, 0.05 mA (uA)        166      166           166      200 max     ldo_cal, extracted
+Output noise, 10 Hz to 100 kHz (uVrms)       22.9     25.3          27.5     35 max      noise, extracted
+PSRR at 100 kHz, 5 mA (dB)                   45.4     47.6          49.7     30 min      psrr, extracted
+PSRR at 1 MHz, 5 mA (dB)                     35.8     36.0          37.7     20 min      psrr, extracted
+Model less transistors, PSRR 100 kHz (dB)    0.007    0.247         0.466    3 max       model_psrr, model
+Phase margin, every crossing (deg)           60.3     63.4-103.5    103.5    50 min      stability, extracted
+Undershoot, 0.5 to 5 mA in 1 us (mV)         1.37     1.53-1.70     2.34     10 max      load_step, extracted
 Bias start-up after enable (us)              3.05     3.19          3.44     10 max      bias_startup, extracted
-bias_ok rises at VIN (V)                     1.06     1.07          1.07     1.11 max    bias_startup, extracted
-bias_ok hysteresis (mV)                      70.9     113           158      50 min      bias_startup, extracted
-Peak input current at start-up (mA)          32.1     39.7          40.1     50 max      ldo_cal, extracted
-Current limit, vout at 0 and 0.7 V (mA)      30.9     38.7-43.5     44.1     30 to 50    limit_stability, extracted
-Output peak leaving the limit (V)            0.847    0.848         0.848    0.8585 max  ldo_limit_exit, extracted
-Error after a supply ramp, tt (mV)           0.730    0.730-0.731   0.731    12 max      ldo_cal_ramp, extracted
-Error after an en glitch, tt (mV)            0.732    0.732         0.732    12 max      ldo_cal_glitch, extracted
+bias_ok rises at VIN (V)                     1.061    1.074         1.074    1.11 max    bias_startup, extracted
+bias_ok hysteresis (mV)                      71       113           158      50 min      bias_startup, extracted
+Peak input current at start-up (mA)          23.3     25.8-26.0     26.0     30 max      ldo_cal, extracted
+Flag rises during the start                  0        0             0        0 max       ldo_cal, extracted
+Largest fall during the start (mV)           0.0014   0.0014-0.0015 0.0017   1 max       ldo_cal, extracted
+Current limit, vout at 0 and 0.7 V (mA)      36.8     38.8-43.6     44.2     30 to 50    limit_stability, extracted
+Held current in a 5 Ohm short (mA)           37.6     40.2          42.0     30 to 50    ldo_limit_exit, extracted
+Held current's ripple (%)                    3.4      4.1           4.4      20 max      ldo_limit_exit, extracted
+Recovery after the short (us)                16.5     20.5          26.2     60 max      ldo_limit_exit, extracted
+Output peak leaving the limit (V)            0.8476   0.8479        0.8488   0.8585 max  ldo_limit_exit, extracted
+Restart onto a charged output, tt (mA)       33.0     33.0          33.0     30 max      ldo_restart, extracted
+Error after a supply ramp, tt (mV)           1.26     1.26-1.29     1.29     12 max      ldo_cal_ramp, extracted
+Error after an en glitch, tt (mV)            1.15     1.15          1.15     12 max      ldo_cal_glitch, extracted
 Recovery from a 1.08 V dip, ss_cold (us)     0        -             0        10 max      ldo_cal_dip, extracted
 ============================================ ======== ============= ======== =========== ===========================
 
 The worst output error after calibration is at ss_cold and 5 mA. Over the
-six mismatch samples at tt and 5 mA the trim code moves from 11 to 16 with
-the drawn offset, and the output error stays at 0.68 to 1.96 mV. Enable to
-within 1 % is longest at ff_hot and 5 mA (87.0 us), where the current limit
-holds the soft start's ramp. The output noise misses the 20 uVrms stretch at
-every corner (22.8 to 26.7 uVrms). The quiescent current at tt and 0.05 mA is
-174 uA, of which the current limit's reference takes about 15 uA. out2 sits
-26.8 mV above its 0.1 V floor at ss_cold and 5 mA against the 50 mV asked
-for (``op_window``), and that row stands open.
+mismatch samples at tt and 5 mA the trim code moves from 11 to 16 with the
+drawn offset. The third sample at tt stops at 47.5 us with a time step too
+small at the reference-side well pnp, so the row reads no value there and
+stands in ``signoff/pending``. Enable to within 1 % is longest at ss_cold
+and 5 mA (85.3 us), and the start's peak input current is highest at tt
+and 5 mA (26.0 mA). The output noise misses the 20 uVrms stretch at every
+corner (22.9 to 27.5 uVrms). The restart onto a partly discharged output
+draws 33.0 mA at tt, over the project's 30 mA row, which stands open.
 
 Curves
 ------
@@ -188,8 +193,9 @@ ff_hot       1.061 V             0.903 V              3.05 us
 The start-up time is the worst of four bias copies, enabled after a slow
 (1 ms) and a fast (10 us) VIN ramp and part-way up each. At ss_cold and 5 mA a
 dip of VIN to 1.08 V for 1 us keeps bias_ok high, keeps the code, starts no
-new calibration, and leaves the output inside the 1 % band, 4.65 mV below
-its level before the dip at the lowest (``ldo_cal_dip``, CI run).
+new calibration, and leaves the output inside the 1 % band, at lowest
+3.03 mV below 0.85 V against 2.52 mV before the dip (``ldo_cal_dip``, CI
+run).
 
 ==================== ======================= ==============================================
 Phase                Cycles at 2 MHz         Action
@@ -224,7 +230,7 @@ linear one. At each 2 MHz clock a 78 fF capacitor, charged to a filtered copy
 of REF, is stacked on a follower of the ramp's step node and shares its
 charge with 3 pF there, so every clock moves the same charge whatever the
 ramp's level, and the slope is REF times the clock times a capacitor ratio,
-@CI_SLOPE@. Two RC sections of 1.5 us smooth the steps. Once
+9.48 to 9.67 V/ms at tt over the 30 draws of ``model_cal`` (CI run). Two RC sections of 1.5 us smooth the steps. Once
 the ramp passes REF a small pair adds a current that grows with its distance
 past REF, which speeds the ramp as its share of stage 1 falls in the
 hand-over, then takes it on to VIN, where the third input is off while
@@ -241,9 +247,9 @@ limit gives, so the pass device stays on, and when the overload ends the
 output climbs back at the pump's slope.
 
 With en tied to VIN, after a step to 0.9 V and a 1 V/ms ramp and after a
-fast step, the output error after calibration is @CI_RAMP@
+fast step, the output error after calibration is 1.26 and 1.29 mV
 (``ldo_cal_ramp``, tt, 0.05 mA). After a 200 ns en-low pulse at 0.05 mA the
-logic recalibrates and the output error is @CI_GLITCH@ (``ldo_cal_glitch``,
+logic recalibrates and the output error is 1.15 mV (``ldo_cal_glitch``,
 tt). A 5 Ohm short for 10 us at 5 mA drives the loop into current limit,
 which alone holds the input current, and the output returns at the
 soft-start slope without overshoot (``ldo_limit_exit``, CI run):
@@ -251,11 +257,13 @@ soft-start slope without overshoot (``ldo_limit_exit``, CI run):
 ======== ============ =========== ======== ============ ===========
 Corner   Held current Lowest      Ripple   Recovery     Exit peak
 ======== ============ =========== ======== ============ ===========
-@CI_LIMIT_TABLE@
+tt       40.2 mA      38.4 mA     4.1 %    20.5 us      0.8479 V
+ss_cold  37.6 mA      35.8 mA     4.4 %    16.5 us      0.8476 V
+ff_hot   42.0 mA      40.5 mA     3.4 %    26.2 us      0.8488 V
 ======== ============ =========== ======== ============ ===========
 
 With en low for 5 us after arrival, the restart onto the partly
-discharged output draws @CI_RESTART@ (``ldo_restart``, tt, CI run), over
+discharged output draws 33.0 mA with one rise of the flag (``ldo_restart``, tt, CI run), over
 the 30 mA row, which stands open.
 
 Calibration logic
@@ -300,7 +308,7 @@ step and both gains (CI run, extracted).
 ======== ============= ==== ========== =========== =========== ================
 Corner   Offset before Code Trim step  Offset left Offset left Gain, cal / reg
 ======== ============= ==== ========== =========== =========== ================
-tt       +4 mV         21   0.62 mV    -0.56 mV    0.90 LSB    42.9 / 10.1
+tt       +4 mV         22   0.62 mV    +0.06 mV    0.09 LSB    42.9 / 10.1
 tt       -4 mV         9    0.62 mV    -0.05 mV    0.09 LSB    42.9 / 10.1
 ss_cold  +4 mV         24   0.48 mV    +0.06 mV    0.13 LSB    46.3 / 12.3
 ss_cold  -4 mV         7    0.48 mV    -0.04 mV    0.09 LSB    46.3 / 12.3
@@ -310,9 +318,9 @@ ff_hot   -4 mV         10   0.84 mV    -0.60 mV    0.72 LSB    40.5 / 7.8
 
 Over six fixed-seed mismatch samples at each corner, with no bench offset,
 the amplifier's own offset before trim (read at mid-scale before the first
-strobe) ranged from -1.42 to +0.72 mV, and the offset left after trim from
+strobe) ranged from -1.52 to +0.74 mV, and the offset left after trim from
 -0.97 to +0.50 mV. The residual over one trim step plus 0.2 mV was at most
-0.95, at ff_hot (row cal_residual, CI run).
+0.94, at ff_hot (row cal_residual, CI run).
 
 ``make offsets`` repeats ``cal_offset`` on 30 fixed-seed mismatch draws at
 tt, and ``scripts/offsets.py`` prints both distributions and plots them. It
@@ -332,12 +340,29 @@ Whole-circuit mismatch
 ----------------------
 
 At tt and 5 mA, six fixed-seed samples of the whole circuit with the logic
-give an output error after calibration of @MM_TT@ (row vout_error_mismatch,
+give an output error after calibration of 1.52 to 2.56 mV on five of the six draws (row vout_error_mismatch,
 ``ldo_cal``, CI run, extracted). ``model_cal`` builds the block decks of the
 same draws and repeats the calibration on the loop model (next section), so
 the two can be compared draw by draw:
 
-@MMTABLE@
+===== ============= ============== =========== ================ =============
+Draw  Drawn offset  Code, ldo_cal  Code, model Error, ldo_cal   Error, model
+===== ============= ============== =========== ================ =============
+1     +0.72 mV      15             15          1.517 mV         1.525 mV
+2     +1.67 mV      12             12          2.239 mV         2.254 mV
+3     -0.42 mV      stopped        16          stopped          2.233 mV
+4     -0.18 mV      16             16          2.558 mV         2.576 mV
+5     +0.12 mV      16             16          1.987 mV         2.005 mV
+6     +2.67 mV      11             11          2.466 mV         2.483 mV
+===== ============= ============== =========== ================ =============
+
+The codes agree on the five draws that ran through, and the model reads
+0.008 to 0.018 mV above the transistors. The comparison shows that the
+block decks find each draw's offset, bit weights and comparator offset
+well enough to choose the same code, and that the model's regulation shift
+from the block decks agrees with the whole circuit's to within 0.02 mV. It
+does not test the model's start-up waveform against the transistors, nor
+draws at other corners.
 
 ``make mismatch`` runs ``ldo_cal`` on six samples at ss_cold and at ff_hot,
 at 5 mA (extracted):
@@ -447,13 +472,11 @@ Input noise, white (nV/rtHz)         24.7       22.8       26.6
 ==================================== ========== ========== ==========
 
 ``model_cal`` ran on 30 fixed-seed draws at tt and 5 mA (CI run). The drawn
-input offset spans -1.39 to +2.67 mV (sigma 0.97 mV), the codes 11 to 18,
-and the model's output error after calibration 0.46 to 2.47 mV (mean
-1.54 mV), against the specification's 12 mV. Each draw prints its trim step
-(0.63 mV at draw 1), each bit's weight in steps, the calibration gain (43.0),
-the comparator's offset (-16.3 mV at the load nodes at draw 1, 0.38 mV at
-the input), the divider ratio and the shift from calibration to regulation
-(-0.58 mV at the input at draw 1).
+input offset spans -1.39 to +2.67 mV, the codes 11 to 18, and the model's
+output error after calibration 0.88 to 3.58 mV, against the
+specification's 12 mV. Each draw prints its trim step, each bit's weight in
+steps, the calibration gain, the comparator's offset, the divider ratio,
+the shift from calibration to regulation and the soft start's slope.
 
 Logic bench and flow
 --------------------
@@ -525,7 +548,7 @@ Figure (body drive against body on source)  tt           ss_cold      ff_hot
 =========================================== ============ ============ ============
 Forward bias of the wells                   98 mV        71 mV        132 mV
 gm per microampere, one side (uS/uA)        16.3 / 14.2  22.5 / 19.9  12.0 / 10.2
-Input noise, 10 Hz to 100 kHz (uVrms)       14.8 / 16.5  13.3 / 14.7  16.5 / 18.7
+Input noise, 10 Hz to 100 kHz (uVrms)       14.7 / 16.4  13.2 / 14.5  16.4 / 18.6
 VIN minus tail (mV)                         297 / 279    180 / 169    487 / 460
 =========================================== ============ ============ ============
 
@@ -580,13 +603,13 @@ ea_core          stage-1 gain at 100 Hz, regulating      20.0 dB; 21.7 to 17.7 d
 ea_core          stage-1 gain during calibration         43.1; 46.6 to 40.7
 ea_core          VIN minus tail (``op_window``)          297 mV; 180 to 488 mV
 ea_core          forward bias of the wells               98 mV; 71 to 132 mV
-ea_core          operating-point term at the output      0.08 mV; 2.04 mV worst (ff_hot, 0.05 mA)
+ea_core          operating-point term at the output      0.46 to 1.52 mV; 1.99 mV worst (ss_cold, 5 mA)
 trim_dac         unit current at the load nodes          78.9 nA; 75.9 to 86.6 nA
 trim_dac         worst step error                        0.007 LSB
 comparator       decision at 1 mV (``comparator``)       2.2 to 3.4 ns; 5.4 ns worst
 fb_select        on-resistance (``fb_select``)           254 Ohm; 873 Ohm at ss_cold
 pass_device      leakage, gate at VIN (``op_window``)    5.6 uA at ff_hot
-current_limit    loop margin (``limit_stability``)       70 deg; 70 to 125 deg
+current_limit    loop margin (``limit_stability``)       81 deg; 80 to 83 deg
 ================ ======================================= ===================================
 
 The kit's rppd shows 4kTR in .noise to within 0.01 % at the three corners

@@ -406,7 +406,7 @@ ea_core extracted and the other blocks schematic.
        sections. The flag no longer acts on the ramp.
      - Rows start_flag_rises, start_inrush, start_monotonic and
        enable_time at every corner and both loads; ``make crossings``.
-       CI run: @CI_START@. ``make crossings``: no rise of the flag at any
+       CI run: no rise of the flag, 23.3 to 26.0 mA of peak input current and at most 0.0017 mV of fall at tt, ss_cold and ff_hot, both loads. ``make crossings``: no rise of the flag at any
        crossing, and 20.5 to 25.8 mA of peak input current except at
        ff_cold (30.6 and 30.8 mA, open in ``signoff/pending``).
    * - 33
@@ -420,7 +420,7 @@ ea_core extracted and the other blocks schematic.
        deck with that draw, and the loop's parameters from the same decks
        as ``model_psrr``. No operating point of the whole regulator enters
        the model.
-     - Row model_vout_error on 30 draws at tt (CI run): @CI_MODEL@.
+     - Row model_vout_error on 30 draws at tt (CI run): 0.88 to 3.58 mV, the codes agreeing with ``ldo_cal`` on the five of its six draws at tt that ran through.
    * - 34
      - Figures from earlier circuits stood as the edition's: the crossings'
        current limit, the 30-draw model error, the model's curves, two
@@ -453,7 +453,7 @@ ea_core extracted and the other blocks schematic.
      - Rows limit_held_current, limit_held_low, limit_held_high,
        limit_held_ripple, limit_exit_recovery and limit_exit_peak on
        ``ldo_limit_exit`` at every corner; restart_inrush on ``ldo_restart``.
-       CI run: @CI_LIMIT@. ``make crossings``: a held current of 33.2
+       CI run: a held current of 37.6 to 42.0 mA, never under 35.8 mA, with 3.4 to 4.4 % ripple, and recovery in 16.5 to 26.2 us at tt, ss_cold and ff_hot. ``make crossings``: a held current of 33.2
        to 44.0 mA with at most 4.8 % ripple at the six crossings. The
        restart reads 33.0 mA at tt (CI run), open in ``signoff/pending``.
    * - 38
@@ -464,7 +464,7 @@ ea_core extracted and the other blocks schematic.
        and a pair past REF that speeds the ramp as its share of the first
        stage falls in the hand-over, then takes it on to VIN.
      - ``ldo_cal`` enable and inrush at every corner and crossing.
-       CI run: enable @CI_ENABLE@. ``make crossings``: 72.3 to 85.8 us.
+       CI run: enable 73.4 to 85.3 us. ``make crossings``: 72.3 to 85.8 us.
        ``make mismatch``: 72.2 to 85.5 us on six draws each at ss_cold and
        ff_hot.
    * - 39
@@ -476,7 +476,7 @@ ea_core extracted and the other blocks schematic.
        and R in its own well), and the tracker holds the ramp about 40 mV
        above the tap continuously.
      - ``ldo_limit_exit`` rows at every corner. CI run: exit peak
-       @CI_PEAK@. ``make crossings``: 0.8468 to 0.8489 V where the run was
+       0.8476 to 0.8488 V. ``make crossings``: 0.8468 to 0.8489 V where the run was
        read.
    * - 40
      - A ramp ending near REF left the third device carrying about 6.6 %
@@ -484,4 +484,11 @@ ea_core extracted and the other blocks schematic.
      - major
      - The ramp goes on to VIN once past REF, so the third input is off
        while regulating.
-     - Row vout_error at ff_hot (CI run): @CI_FFHOT@.
+     - Row vout_error at ff_hot (CI run): 0.26 mV at 0.05 mA and 1.59 mV at 5 mA.
+
+The clean-clone ``.ci/run`` of this edition took @CI_MIN@ on 8 cores,
+over the 30 minutes that CI aims at (row 28 above was the previous
+edition's). The release hold, the counted ramp and the overload tracker
+lengthened the whole-circuit transients, whose integration settings now
+differ by deck to carry them past the kit's well pnp, and one draw at tt
+still stops there (``signoff/pending``).

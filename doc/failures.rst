@@ -740,3 +740,12 @@ One mismatch draw at tt stops at the well pnp
    that point but stopped the sixth draw at 23.0 us. No setting found here
    runs every whole-circuit transient through, and the row stands open for
    that draw.
+
+CI ran over its 30-minute aim again
+   The clean-clone ``.ci/run`` of this edition took @CI_MIN@ on 8 cores.
+   The specification's rows took 36.0 minutes, in which the twelve
+   ``ldo_cal`` runs take 7 to 8 minutes each, ``ldo_restart`` and
+   ``ldo_cal_glitch`` about 12, and ``model_cal`` adds the soft start's slope
+   deck, 23 s a draw. The planted trim DAC slip reruns ``model_cal`` on 30
+   draws. No bench was shortened in this edition, and the time stands open
+   in ``signoff/pending``.

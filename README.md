@@ -33,25 +33,31 @@ Verilog-A loop model.
 
 | Row of the specification | Limit | Worst | Case | Bench |
 |---|---|---|---|---|
-| Output error after calibration | 12 mV max | 2.13 mV | ss_cold iload=5m | ldo_cal |
-| Output error, 6 mismatch samples at tt | 12 mV max | 1.96 mV | tt iload=5m sample 2 | ldo_cal |
-| Output error, 30 mismatch draws at tt (model) | 12 mV max | 2.64 mV | tt sample 25 | model_cal |
-| Enable to output within 1 % | 100 us max | 87.0 us | ff_hot iload=5m | ldo_cal |
-| Quiescent current at 0.05 mA | 200 uA max | 174 uA | tt iload=50u | ldo_cal |
-| Output noise, 10 Hz to 100 kHz | 35 uVrms max | 26.7 uVrms | ff_hot | noise |
-| PSRR at 100 kHz | 30 dB min | 37.3 dB | ss_cold | psrr |
-| Model PSRR against transistors (model) | 3 dB max | 0.187 dB | ff_hot | model_psrr |
-| Phase margin, every crossing | 50 deg min | 51.1 deg | ss_cold esr=20m iload=500u | stability |
-| Undershoot, 0.5 to 5 mA step | 10 mV max | 1.70 mV | ff_hot esr=20m | load_step |
+| Output error after calibration | 12 mV max | 2.62 mV | ss_cold iload=5m | ldo_cal |
+| Output error, 6 mismatch samples at tt | 12 mV max | 2.56 mV on 5 draws; draw 3 stops (open) | tt iload=5m sample 4 | ldo_cal |
+| Output error, 30 mismatch draws at tt (model) | 12 mV max | 3.58 mV | tt sample 16 | model_cal |
+| Enable to output within 1 % | 100 us max | 85.3 us | ss_cold iload=5m | ldo_cal |
+| Quiescent current at 0.05 mA | 200 uA max | 166 uA | tt iload=50u | ldo_cal |
+| Output noise, 10 Hz to 100 kHz | 35 uVrms max | 27.5 uVrms | ff_hot | noise |
+| PSRR at 100 kHz | 30 dB min | 45.4 dB | ss_cold | psrr |
+| Model PSRR against transistors (model) | 3 dB max | 0.47 dB | ff_hot | model_psrr |
+| Phase margin, every crossing | 50 deg min | 60.3 deg | ss_cold esr=20m iload=5m | stability |
+| Undershoot, 0.5 to 5 mA step | 10 mV max | 2.34 mV | ff_hot esr=20m | load_step |
 | Bias start-up | 10 us max | 3.44 us | ss_cold | bias_startup |
-| Peak input current at start-up | 50 mA max | 40.1 mA | ff_hot iload=5m | ldo_cal |
-| Current limit | 30 to 50 mA | 30.9 to 44.1 mA | ss_cold vhold=0.7; ff_hot vhold=0 | limit_stability |
-| Noise stretch | 20 uVrms max | 26.7 uVrms, missed | ff_hot | noise |
-| PSRR at 1 MHz stretch | 20 dB min | 33.8 dB | tt | psrr |
-| Logic bench failures | 0 | 0 of 26 cases | | fsm_bench |
+| Peak input current at start-up | 50 mA max | 26.0 mA | tt iload=5m | ldo_cal |
+| Current limit | 30 to 50 mA | 36.8 to 44.2 mA | ss_cold vhold=0.7; ff_hot vhold=0 | limit_stability |
+| Noise stretch | 20 uVrms max | 27.5 uVrms, missed | ff_hot | noise |
+| PSRR at 1 MHz stretch | 20 dB min | 35.8 dB | ss_cold | psrr |
+| Logic bench failures | 0 | 0 of 27 cases | | fsm_bench |
 | Reset test of the logic | 0 unknown | 0 | | fsm_reset |
 | Route violations of the logic | 0 | 0 | | fsm_flow |
 | Worst slack of the logic, slow and fast | 0 ns min | 0.133 ns | hold, fast corner | fsm_flow |
+
+Beside these, the project's own rows hold the start under 30 mA with no
+rise of the current limit's flag, and the overload inside the limit's
+window. The restart onto a partly discharged output draws 33.0 mA at tt
+against 30 mA (`ldo_restart`), and the third draw at tt stops with a time
+step too small; both stand open in `signoff/pending`.
 
 `signoff run signoff/ea_core.toml` signs off the drawn core alone: the kit's
 KLayout DRC, LVS, the kit's own LVS, the project's rule measurement, and the
@@ -79,10 +85,11 @@ co-simulation image, the compiled model and ea_core's GDS) and remakes them
 only when their sources change. `.ci/run` starts `make demo` first and runs it
 on one core beside `make check`, and fails if either fails.
 
-On 8 cores `.ci/run` on a clean clone took 30 minutes and 1 second for this
-edition (192 CPU minutes), ending SIGNOFF PASS for ea_core and SIGNOFF OPEN
-for the regulator, whose one open row of the specification stands in
-`signoff/pending`.
+On 8 cores `.ci/run` on a clean clone took @CI_MIN@ for this edition,
+over the 30 minutes that CI aims at, ending SIGNOFF PASS for ea_core and
+SIGNOFF OPEN for the regulator, whose open rows stand in `signoff/pending`.
+The whole-circuit transients with the logic take 7 to 12 minutes each, and
+the planted trim DAC slip reruns `model_cal` on 30 draws.
 
 `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, and
 `make gmid` writes the gm/ID tables that the sizes come from. `make layout`
