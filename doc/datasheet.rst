@@ -323,18 +323,15 @@ strobe) ranged from -1.52 to +0.74 mV, and the offset left after trim from
 0.94, at ff_hot (row cal_residual, CI run).
 
 ``make offsets`` repeats ``cal_offset`` on 30 fixed-seed mismatch draws at
-tt, and ``scripts/offsets.py`` prints both distributions and plots them. It
-was run on the previous edition's stage 2, with the offset read 24 us after
-the gain step: the amplifier's offset before trim had a mean of +0.21 mV and
-a sigma of 0.86 mV, and after trim a mean of -0.21 mV, a sigma of 0.25 mV
-and a worst value of 0.66 mV. Stage 1, the trim DAC and the comparator are
-unchanged since, and ``model_cal`` below gives the drawn offset and the
-output error of 30 draws of this edition's whole circuit.
+tt, and ``scripts/offsets.py`` prints both distributions and plots them. On
+this circuit the amplifier's offset before trim had a mean of +0.19 mV and
+a sigma of 0.85 mV, and after trim a mean of -0.23 mV, a sigma of 0.23 mV
+and a worst value of 0.66 mV.
 
 .. figure:: plots/offsets.png
 
-   Offset before and after trim, 30 draws at tt (``make offsets``, extracted,
-   previous edition's stage 2).
+   Offset before and after trim, 30 draws at tt (``make offsets``,
+   extracted).
 
 Whole-circuit mismatch
 ----------------------
@@ -726,4 +723,9 @@ Each item below stands in ``signoff/pending`` with its figure and reason.
   under mismatch apart from its share of the output error that ``ldo_cal``
   and ``model_cal`` read.
 
-@OPEN_CI@
+- ``.ci/run`` on a clean clone took 67.8 minutes on 8 cores, against the
+  30 minutes that CI aims at: 36.0 minutes of the specification's rows and
+  30.5 minutes of planted faults, most of them the trim DAC slip's 30
+  ``model_cal`` draws.
+
+The 20 uVrms noise stretch is missed at every corner (22.9 to 27.5 uVrms).

@@ -486,9 +486,9 @@ ea_core extracted and the other blocks schematic.
        while regulating.
      - Row vout_error at ff_hot (CI run): 0.26 mV at 0.05 mA and 1.59 mV at 5 mA.
 
-The clean-clone ``.ci/run`` of this edition took @CI_MIN@ on 8 cores,
-over the 30 minutes that CI aims at (row 28 above was the previous
-edition's). The release hold, the counted ramp and the overload tracker
-lengthened the whole-circuit transients, whose integration settings now
-differ by deck to carry them past the kit's well pnp, and one draw at tt
-still stops there (``signoff/pending``).
+The clean-clone ``.ci/run`` of this edition took 67.8 minutes (4,070 s) on
+8 cores, over the 30 minutes that CI aims at (row 28 above was the previous
+edition's): 36.0 minutes of the specification's rows and 30.5 minutes of
+planted faults. It ended SIGNOFF PASS for ea_core and limora_cold and
+SIGNOFF OPEN for the regulator, with restart_inrush and the stopped tt draw
+of vout_error_mismatch open in ``signoff/pending``.

@@ -742,10 +742,11 @@ One mismatch draw at tt stops at the well pnp
    that draw.
 
 CI ran over its 30-minute aim again
-   The clean-clone ``.ci/run`` of this edition took @CI_MIN@ on 8 cores.
-   The specification's rows took 36.0 minutes, in which the twelve
-   ``ldo_cal`` runs take 7 to 8 minutes each, ``ldo_restart`` and
-   ``ldo_cal_glitch`` about 12, and ``model_cal`` adds the soft start's slope
-   deck, 23 s a draw. The planted trim DAC slip reruns ``model_cal`` on 30
+   The clean-clone ``.ci/run`` of this edition took 67.8 minutes (4,070 s) on 8 cores.
+   The specification's rows took 36.0 minutes, in which ``ldo_cal`` runs
+   take 9 to 12.5 minutes each with eight sharing the machine, ``ldo_restart``
+   and ``ldo_cal_glitch`` about 13.5, the three ``ldo_limit_exit`` runs about
+   11, and a ``model_cal`` draw about 1 minute with the soft start's slope
+   deck in it. The planted trim DAC slip reruns ``model_cal`` on 30
    draws. No bench was shortened in this edition, and the time stands open
    in ``signoff/pending``.

@@ -85,10 +85,11 @@ co-simulation image, the compiled model and ea_core's GDS) and remakes them
 only when their sources change. `.ci/run` starts `make demo` first and runs it
 on one core beside `make check`, and fails if either fails.
 
-On 8 cores `.ci/run` on a clean clone took @CI_MIN@ for this edition,
+On 8 cores `.ci/run` on a clean clone took 67.8 minutes (4,070 s) for this edition,
 over the 30 minutes that CI aims at, ending SIGNOFF PASS for ea_core and
 SIGNOFF OPEN for the regulator, whose open rows stand in `signoff/pending`.
-The whole-circuit transients with the logic take 7 to 12 minutes each, and
+The whole-circuit transients with the logic take 9 to 14 minutes each with
+eight sharing the machine, and
 the planted trim DAC slip reruns `model_cal` on 30 draws.
 
 `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner, and
