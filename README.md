@@ -86,7 +86,7 @@ only when their sources change. `.ci/run` starts `make demo` first and runs it
 on one core beside `make check`, and fails if either fails.
 
 On 8 cores `.ci/run` on a clean clone took 67.8 minutes (4,070 s) for this edition,
-over the 30 minutes that CI aims at, ending SIGNOFF PASS for ea_core and
+over the 30 minutes that CI aims at, ending SIGNOFF PASS for ea_core and limora_cold and
 SIGNOFF OPEN for the regulator, whose open rows stand in `signoff/pending`.
 The whole-circuit transients with the logic take 9 to 14 minutes each with
 eight sharing the machine, and
