@@ -230,7 +230,7 @@ linear one. At each 2 MHz clock a 78 fF capacitor, charged to a filtered copy
 of REF, is stacked on a follower of the ramp's step node and shares its
 charge with 3 pF there, so every clock moves the same charge whatever the
 ramp's level, and the slope is REF times the clock times a capacitor ratio,
-9.48 to 9.67 V/ms at tt over the 30 draws of ``model_cal`` (CI run). Two RC sections of 1.5 us smooth the steps. Once
+9.48 to 9.67 V/ms at tt over the 30 draws of ``model_cal``'s slope deck (CI run, schematic). Two RC sections of 1.5 us smooth the steps. Once
 the ramp passes REF a small pair adds a current that grows with its distance
 past REF, which speeds the ramp as its share of stage 1 falls in the
 hand-over, then takes it on to VIN, where the third input is off while
@@ -248,11 +248,11 @@ output climbs back at the pump's slope.
 
 With en tied to VIN, after a step to 0.9 V and a 1 V/ms ramp and after a
 fast step, the output error after calibration is 1.26 and 1.29 mV
-(``ldo_cal_ramp``, tt, 0.05 mA). After a 200 ns en-low pulse at 0.05 mA the
+(``ldo_cal_ramp``, tt, 0.05 mA, CI run, extracted). After a 200 ns en-low pulse at 0.05 mA the
 logic recalibrates and the output error is 1.15 mV (``ldo_cal_glitch``,
-tt). A 5 Ohm short for 10 us at 5 mA drives the loop into current limit,
+tt, CI run, extracted). A 5 Ohm short for 10 us at 5 mA drives the loop into current limit,
 which alone holds the input current, and the output returns at the
-soft-start slope without overshoot (``ldo_limit_exit``, CI run):
+soft-start slope without overshoot (``ldo_limit_exit``, CI run, extracted):
 
 ======== ============ =========== ======== ============ ===========
 Corner   Held current Lowest      Ripple   Recovery     Exit peak
@@ -263,7 +263,7 @@ ff_hot   42.0 mA      40.5 mA     3.4 %    26.2 us      0.8488 V
 ======== ============ =========== ======== ============ ===========
 
 With en low for 5 us after arrival, the restart onto the partly
-discharged output draws 33.0 mA with one rise of the flag (``ldo_restart``, tt, CI run), over
+discharged output draws 33.0 mA with one rise of the flag (``ldo_restart``, tt, CI run, extracted), over
 the 30 mA row, which stands open.
 
 Calibration logic
@@ -362,7 +362,7 @@ does not test the model's start-up waveform against the transistors, nor
 draws at other corners.
 
 ``make mismatch`` runs ``ldo_cal`` on six samples at ss_cold and at ff_hot,
-at 5 mA (extracted):
+at 5 mA (``make mismatch``, extracted):
 
 ======== ================ ============= ================ ================
 Corner   Output error     Trim codes    Enable           Peak input

@@ -750,3 +750,24 @@ CI ran over its 30-minute aim again
    deck in it. The planted trim DAC slip reruns ``model_cal`` on 30
    draws. No bench was shortened in this edition, and the time stands open
    in ``signoff/pending``.
+
+The start at the ff_cold crossing peaked over 30 mA
+   ``make crossings`` on the circuit with the release hold read 30.6 and
+   30.7 mA at ff_cold (0.05 and 5 mA) against the project's 30 mA, 6.2 us
+   after release. The pass device first conducts there, after out2 has come
+   down from VIN, with the ramp already ahead of the output after its 3 us
+   hold on the tap, and the loop catches up in one step. No fix is in this
+   edition, and the row stands open.
+
+The output still drifted at ss_hot and light load
+   ``make crossings`` read 0.30 mV of drift over the last 10 us at ss_hot
+   and 0.05 mA against 0.25 mV (0.20 and 0.23 mV at ff_hot_low and ff_wcs).
+   The output peaks about 10 us after the bleeder turns off at ready and
+   then falls slowly. Whether the third input's hand-over or the light-load
+   loop sets that tail is not yet separated, and no fix is in this edition.
+
+The current limit read 50.3 mA at the ss_bcs crossing
+   ``limit_stability`` at ss_bcs read 50.3 mA with the output at 0 V,
+   against the 30 to 50 mA window, where the limit's rppd reference sits at
+   its bcs value and the transistors are slow and cold. The limit is
+   unchanged in this edition and the row stands open.
